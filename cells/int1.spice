@@ -8,20 +8,22 @@ xcmfb x1p x1n vcmfb vcmo vtail p1 p1b p2 p2b vdd vss ota1_cmfb
 
 * INTEGRATING CAPACITORS
 * Cf = 3.85 pF, seven units of the sampling array's 0.55 pF, so Cs/Cf = 1 matches to the unit.
-xcfp0 x1p sump sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfp1 x1p sump sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfp2 x1p sump sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfp3 x1p sump sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfp4 x1p sump sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfp5 x1p sump sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfp6 x1p sump sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfn0 x1n sumn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfn1 x1n sumn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfn2 x1n sumn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfn3 x1n sumn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfn4 x1n sumn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfn5 x1n sumn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
-xcfn6 x1n sumn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+* Every MIM has its top plate (first terminal) on the summing side, so the metal-3 bottom plate
+* shields the summing nodes from the substrate and the wiring below.
+xcfp0 sump x1p sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfp1 sump x1p sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfp2 sump x1p sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfp3 sump x1p sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfp4 sump x1p sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfp5 sump x1p sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfp6 sump x1p sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfn0 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfn1 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfn2 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfn3 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfn4 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfn5 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcfn6 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 
 * RESET
 * While rst is high each output is tied to its summing node, which empties Cf and puts the
@@ -57,12 +59,12 @@ xpsn tpn p2eb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 p
 
 * UNIT 0
 xdac0 sel0 p2 p2b gpp0 gnp0 gpn0 gnn0 vdd vss dacdrv
-xcsp0 bp0 tpp sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsp0 tpp bp0 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnip0 bp0 p1 inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpip0 bp0 p1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphp0 bp0 gpp0 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlp0 bp0 gnp0 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsn0 bn0 tpn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsn0 tpn bn0 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnin0 bn0 p1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpin0 bn0 p1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphn0 bn0 gpn0 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -70,12 +72,12 @@ xnln0 bn0 gnn0 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * UNIT 1
 xdac1 sel1 p2 p2b gpp1 gnp1 gpn1 gnn1 vdd vss dacdrv
-xcsp1 bp1 tpp sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsp1 tpp bp1 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnip1 bp1 p1 inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpip1 bp1 p1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphp1 bp1 gpp1 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlp1 bp1 gnp1 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsn1 bn1 tpn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsn1 tpn bn1 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnin1 bn1 p1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpin1 bn1 p1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphn1 bn1 gpn1 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -83,12 +85,12 @@ xnln1 bn1 gnn1 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * UNIT 2
 xdac2 sel2 p2 p2b gpp2 gnp2 gpn2 gnn2 vdd vss dacdrv
-xcsp2 bp2 tpp sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsp2 tpp bp2 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnip2 bp2 p1 inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpip2 bp2 p1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphp2 bp2 gpp2 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlp2 bp2 gnp2 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsn2 bn2 tpn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsn2 tpn bn2 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnin2 bn2 p1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpin2 bn2 p1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphn2 bn2 gpn2 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -96,12 +98,12 @@ xnln2 bn2 gnn2 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * UNIT 3
 xdac3 sel3 p2 p2b gpp3 gnp3 gpn3 gnn3 vdd vss dacdrv
-xcsp3 bp3 tpp sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsp3 tpp bp3 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnip3 bp3 p1 inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpip3 bp3 p1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphp3 bp3 gpp3 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlp3 bp3 gnp3 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsn3 bn3 tpn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsn3 tpn bn3 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnin3 bn3 p1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpin3 bn3 p1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphn3 bn3 gpn3 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,12 +111,12 @@ xnln3 bn3 gnn3 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * UNIT 4
 xdac4 sel4 p2 p2b gpp4 gnp4 gpn4 gnn4 vdd vss dacdrv
-xcsp4 bp4 tpp sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsp4 tpp bp4 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnip4 bp4 p1 inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpip4 bp4 p1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphp4 bp4 gpp4 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlp4 bp4 gnp4 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsn4 bn4 tpn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsn4 tpn bn4 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnin4 bn4 p1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpin4 bn4 p1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphn4 bn4 gpn4 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -122,12 +124,12 @@ xnln4 bn4 gnn4 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * UNIT 5
 xdac5 sel5 p2 p2b gpp5 gnp5 gpn5 gnn5 vdd vss dacdrv
-xcsp5 bp5 tpp sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsp5 tpp bp5 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnip5 bp5 p1 inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpip5 bp5 p1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphp5 bp5 gpp5 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlp5 bp5 gnp5 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsn5 bn5 tpn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsn5 tpn bn5 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnin5 bn5 p1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpin5 bn5 p1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphn5 bn5 gpn5 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -135,12 +137,12 @@ xnln5 bn5 gnn5 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 
 * UNIT 6
 xdac6 sel6 p2 p2b gpp6 gnp6 gpn6 gnn6 vdd vss dacdrv
-xcsp6 bp6 tpp sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsp6 tpp bp6 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnip6 bp6 p1 inp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpip6 bp6 p1b inp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphp6 bp6 gpp6 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnlp6 bp6 gnp6 vrefn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcsn6 bn6 tpn sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
+xcsn6 tpn bn6 sky130_fd_pr__cap_mim_m3_1 w=16.43 l=16.43
 xnin6 bn6 p1 inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpin6 bn6 p1b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xphn6 bn6 gpn6 vrefp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,0 +1,106 @@
+First integrator floorplan
+==========================
+
+The drawn core is ``int1`` as one cell: the OTA (``ota1``), its replica bias (``ota1_bias``),
+the SC common-mode feedback (``ota1_cmfb``), the seven select drivers (``dacdrv``), every
+switch, and the sampling, integrating and DAC capacitors. The other blocks stay schematic.
+The cell is drawn by ``layout/int1.tcl`` with Magic's own sky130 device generators and wired
+by hand.
+
+Plan
+----
+
+The capacitor array sits at the top, the switch and driver row under it, and the OTA with
+its replica and CMFB at the bottom centre, with the summing nodes running straight up from
+the OTA gates into the array between the two halves of the switch row. Supplies run as
+horizontal metal-1 rails on every device row and as a metal-4/metal-5 grid at the edges.
+
+::
+
+    +----------------------------------------------------------+
+    |  D  D  D  D  D  D  D  D  D          dummy ring           |
+    |  D  Sp Sn Sp Sn Sp Sn Sp D          row 0                |
+    |  D  Fn Fp Fn Fp Fn Fp Fn D          row 1                |
+    |  D  Fp Fn Fp Fn Fp Fn Fp D          row 2                |
+    |  D  Sn Sp Sn Sp Sn Sp Sn D          row 3                |
+    |  D  D  D  D  D  D  D  D  D                               |
+    |     k=0 1  2  3  4  5  6            one column a unit    |
+    +----------------------------------------------------------+
+    |  input TG, vrefp/vrefn switches, dacdrv, one a column    |
+    +------------------+--------------------+------------------+
+    |  p1e/p2e top-    |  OTA1: tails,      |  CMFB caps and   |
+    |  plate switches  |  pairs, cascodes,  |  switches, rst   |
+    |  (p side)        |  replica at ends   |  switches (n)    |
+    +------------------+--------------------+------------------+
+
+Capacitor array
+---------------
+
+Every capacitor of the array is the same 16.43 um square ``cap_mim_m3_1`` unit (0.55 pF), so
+Cs/Cf = 1 is set by unit count. Column k holds unit pair k (Sp = Cs_p[k], Sn = Cs_n[k]) and
+one Cf unit of each side (Fp, Fn). Even and odd columns mirror the row order, so each group
+has its centroid within a tenth of a pitch of the array centre in both directions:
+
+- Cs_p and Cs_n meet every column once, and their rows alternate (0 and 3), so a vertical
+  gradient moves both sides' Cs alike and a horizontal gradient moves Cs and Cf alike.
+- Cf_p and Cf_n take the inner rows 1 and 2, alternating, one in each column.
+- A DAC unit's two halves share a column, so a horizontal gradient moves the pair as one
+  element, which is the error that DWA shapes.
+- A ring of dummy units of the same size and pitch gives every active unit the same
+  neighbours. Both plates of every dummy are tied to vss.
+
+The summing-side plates are the MIM top plates (``capm``, reached by via3 from metal 4), so
+the metal-3 bottom plate shields the summing nodes from the substrate and from every wire
+below. The schematic was changed to match: Cs has its top plate on ``tpp``/``tpn`` and Cf on
+``sump``/``sumn``, and the driven nets (``bp0`` to ``bp6``, ``bn0`` to ``bn6``, ``x1p``,
+``x1n``) take the bottom plates. The kit's MIM model has no plate parasitic, so schematic
+figures are unchanged by the swap. The top-plate nets run on metal 4 along each row and
+leave the array at its lower edge beside the centre columns. The bottom plates leave on
+metal 3 in the channel under each column. No wire of any other net crosses the array on
+metal 4 or metal 5, and no clock or reference wire runs under it.
+
+Switches and drivers
+--------------------
+
+Under each column are that unit pair's devices, p side left and n side right: the lvt input
+transmission gate (4/8 um, p1), the reference PMOS to vrefp (4 um) and NMOS to vrefn (2 um),
+and the column's ``dacdrv``. Each column is a copy of the same drawing, so every unit sees
+the same switch parasitics (``int1_sample`` compares units 0 and 6). The clock lines p1, p1b,
+p2, p2b run horizontally through the switch row on metal 2 and stop at the row's upper edge.
+vrefp and vrefn run on metal 3 rails under the drivers, away from the summing-node wires.
+
+The top-plate switches (p1e reset to vcmi, 4/8 um, and p2e to the summing node, 20/40 um)
+sit beside the OTA inputs, p side on the left and n side on the right, so the summing-node
+wires are short. The reset switches (rst) are next to them.
+
+OTA and replica
+---------------
+
+The OTA is drawn as rows of equal fingers, NMOS in the substrate at the bottom and PMOS in
+one n-well on vdd above:
+
+- The input pairs MP1a/MP1b (8 fingers of 14.75/2 a side) and MN1a/MN1b (8 fingers of
+  2.125/2 a side) are interdigitated as ABBA ABBA with one dummy finger at each end of each
+  row, so the two halves share one centroid and see the same neighbours.
+- The cascodes MP2 and MN2 are interdigitated the same way in the rows next to the pairs.
+- The tail units (25 PMOS of 8/1, 12 NMOS of 1.2/1) fill the outer rows. The replica's own
+  units (two PMOS tail units, one NMOS tail unit, one finger of each pair and cascode) stand
+  at the ends of the same rows in the same orientation, because the tail currents are set by
+  their match to the replica.
+- The bias branches, the IBIAS diode, the resistors (``res_high_po_0p35``) and the
+  decoupling devices sit beside the replica.
+- The CMFB's four small MIM capacitors and its sixteen switches sit at the right of the OTA,
+  between the outputs and vcmfb, so the output wires reach Cc directly.
+
+Wells and ties
+--------------
+
+Every n-well has an n-tap to vdd along its length, every NMOS row a p-tap to vss, and the
+OTA has a p-tap guard ring. The PMOS of the input pair and cascodes sit in one well on vdd,
+as the schematic has them.
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell at the cell edge: inputs and references at
+the top left, clock phases and selects at the bottom, bias and outputs at the right.
