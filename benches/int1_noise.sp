@@ -5,7 +5,6 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vcm}
 ibias ibias 0 2u
-xmo iota2 iota2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT
 * One source between the two sides' bottom-plate nodes. Every unit's bottom plate takes its
@@ -34,10 +33,16 @@ xcln bln tpn sky130_fd_pr__cap_mim_m3_1 w=33.02 l=33.02
 xphn bhn vss rn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xnln bln vdd rn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* LOAD
-* Sampling capacitors of the second integrator
-clp xop vss 0.5p
-cln xon vss 0.5p
+* NEXT STAGE
+* The second integrator in its sampling phase (p2 and p2e on), and the adder with its X1
+* plates off, as they stand while the first integrator integrates. The flash's input is its
+* comparator gates and wiring, about 0.14 pF a side.
+xint2 xop xon x2p x2n iota2 vcm vss vdd vss vdd vdd vss vdd vss vdd vss int2
+xadd vcm vcm xop xon x2p x2n yp yn vcm vss vdd vdd vss vdd vss vdd vss adder
+cyp yp 0 0.14p
+cyn yn 0 0.14p
+
+.include $ROOT/cells/int2.spice
 
 * Operating-point servos, noiseless, opened by the inductors above a fraction of a hertz
 bdp dsp vss v=v(vcmi)+(v(xop)-v(xon))

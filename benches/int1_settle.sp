@@ -13,7 +13,6 @@ vrefn refn 0 {vcm-vref/2}
 rrefp refp vrefp 10
 rrefn refn vrefn 10
 ibias ibias 0 2u
-xmo iota2 iota2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT
 * Zero for thirty cycles while the CMFB settles, then -vref/2 + vref/7 (cycle 30, four units high)
@@ -61,23 +60,40 @@ rs4 0 sel4 50
 rs5 0 sel5 50
 rs6 0 sel6 50
 
-* LOAD
-* Sampling capacitors of the second integrator, on X1 through all of p2
-clp x1p 0 0.5p
-cln x1n 0 0.5p
+* NEXT STAGE
+* The second integrator samples X1 in p2 and the adder's X1 plates take it in p1, so both load
+* the first integrator as in the modulator. The flash's input is its 7 comparator gates and
+* wiring, about 0.14 pF a side.
+vcm vcm 0 {vcm}
+xint2 x1p x1n x2p x2n iota2 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss int2
+xadd inp inn x1p x1n x2p x2n yp yn vcm p1 p1b p2 p2b p2e p2eb vdd vss adder
+cyp yp 0 0.14p
+cyn yn 0 0.14p
 
-* The reset of the first integrator is held off (rst on vss, rstb on vdd).
+* RESET
+* Held for the first two cycles, as rst_n holds it in the modulator. The reset leaves X1 at zero,
+* and the toggling select then moves it one unit down in even cycles and back in odd ones, so
+* the release must fall before an even cycle for X1 to stand at zero before cycle 30.
+vrst rsts 0 pwl(0 {vdd} {2*period} {vdd} {2*period+1n} 0)
+vrstb rstbs 0 pwl(0 0 {2*period} 0 {2*period+1n} {vdd})
+rrst rsts rst 50
+rrstb rstbs rstb 50
+
 xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi vcmo iota2
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb vss vdd vdd vss int1
++ p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss int1
 
 .include $ROOT/cells/int1.spice
+.include $ROOT/cells/int2.spice
+.include $ROOT/cells/ota2.spice
+.include $ROOT/cells/ota2_cmfb.spice
+.include $ROOT/cells/adder.spice
 
-* The summing nodes and vcmfb have no DC path, so the operating point is set here instead of by gmin,
-* which at ff_hot leaves X1 at the supply for more cycles than the warm-up has.
-.ic v(xdut.sump)=0.7 v(xdut.sumn)=0.7 v(xdut.vcmfb)=0.7
-
-.save v(x1p) v(x1n) v(inp) v(inn) v(vrefp) v(vrefn)
-.tran 0.1n {tstop} 0 0.2n
+.save v(x1p) v(x1n) v(inp) v(inn) v(vrefp) v(vrefn) v(xdut.sump) v(xdut.sumn)
+* Breakpoints every 0.1 ns for 200 ns from the step resolve its settling, and the rest of the run
+* takes the simulator's own steps. Against a 0.2 ns step limit throughout, settle_ns moved from
+* 94.38 ns to 93.03 ns at tt (a 0.05 ns grid also reads 93.03 ns) and the run from 800 s to 114 s.
+vgrid grid 0 pulse(0 1 {tstep} 0.1n 0.1n 0 0.2n 1000)
+.tran 0.1n {tstop} 0 2n
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 

@@ -115,3 +115,63 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - ``int1_noise`` reads the noise of the voltage across Cs when p2e opens, with the p2
        switches in it, and adds 2kT/(Cs OSR) for p1. No circuit change.
      - ``int1_noise`` at every corner at 85 C, locked row ``int1_noise``.
+   * - T3
+     - CI time over budget. Nine convert runs and three agree runs at 15 to 21 CPU minutes
+       each, before the drawn block's checks, the model samples and the faults, would take
+       50 to 60 minutes on 8 cores.
+     - medium
+     - The convert transient is made cheaper with the same codes within one code step, the
+       settling bench forces its fine time points only around the step, and the two
+       configurations run side by side.
+     - The README's CPU table, from a timed ``.ci/run``.
+   * - T4
+     - A layout fault aimed at extracted settling is not caught: a p2e switch at half width
+       read 114.1 ns at ss_cold against 140, and a unit drawn to the opposite summing node
+       changes the step's size, which ``settle_ns`` does not judge.
+     - medium
+     - The layout fault is a drawing slip aimed at ``lvs``, with a build that reruns the
+       layout script.
+     - The ``[[fault]]`` of ``signoff/int1.toml``.
+   * - T5
+     - Benches run extracted by what they instantiate. ``int1_noise`` builds its own circuit
+       from the OTA, bias and CMFB, so it stays schematic when ``int1`` is drawn, while
+       ``int1_startup`` moves onto the extracted netlist.
+     - medium
+     - Each figure is labelled by what its bench instantiates.
+     - The view column of the README's results table.
+   * - L1
+     - Dummies that LVS would see. 26 dummy MIMs, and end dummy fingers sharing diffusion with
+       the input pair's drains, would be devices that the schematic lacks, and a finger
+       between the OTA and the replica would bridge their nets.
+     - high
+     - Every dummy, MOS or MIM, has all its terminals on one rail, so LVS drops it as a
+       shorted device, and stands on its own diffusion, with a break between OTA and replica.
+     - ``lvs`` of ``signoff/int1.toml``.
+   * - L2
+     - Summing-node wires routed through column 3 would give unit 3 about 2.5 fF to the
+       wrong summing node in the array and about 1.8 fC from its driver's gate lines, about
+       0.8 % of its weight, a systematic DAC error that the seeded-mismatch model lacks.
+     - medium
+     - The four summing-side nets leave the array in a channel of their own between columns
+       3 and 4, over a metal-3 vss strip and between metal-4 vss guards.
+     - The layout script (``layout/int1.tcl``) and ``lvs``.
+   * - L3
+     - The first array pattern left Cs_p and Cs_n 0.21 pitch off centre, a p/n imbalance of
+       4g/7 for a gradient g a pitch.
+     - low
+     - Rows chosen so that Sp, Sn, Fp and Fn each have their centroid exactly at the array
+       centre (``doc/layout.rst``).
+     - The layout script.
+   * - L4
+     - The cascodes share no net between the halves, so ABBA ordering needs a diffusion
+       break at every A/B boundary, and a dummy in a break would tie vop to von.
+     - low
+     - AABBBBAAAABBBBAA for MP2 and MN2.
+     - The layout script and ``lvs``.
+   * - L5
+     - The replica's single devices at the row ends sit about 25 um from the OTA centroid,
+       which moves vcmi against the OTA's trip point by a threshold gradient.
+     - low
+     - The replica stands in the middle of each row, the IBIAS diode and the second
+       integrator's source in the PMOS tail row.
+     - The layout script, ``int1_startup`` and ``convert`` on the extracted netlist.

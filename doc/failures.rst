@@ -68,3 +68,29 @@ Fixes: the X1 plates of INT2 and of the adder are shorted as a pair instead of r
 which takes them to X1's own common mode with no charge on a bias node; and rst_n low now also
 ties each INT1 output to its summing node, which empties Cf and puts the island at the trip
 point. The supply-ramp start of ``int1_startup`` (reset held off) met its rows before and after.
+
+Settling bench one unit off after the reset
+-------------------------------------------
+
+``int1_settle`` set the floating summing nodes with ``.ic``. Started instead from the product's
+reset held for the first cycle, X1 stood at -0.322 V before the step instead of the designed
+-0.45 V (``signoff sim signoff/field_ear.toml int1_settle --corner tt``). The cause is the
+bench's own select pattern, not the reset: the reset leaves X1 at zero (0.0000 V at the end of
+the reset, -0.01 mV across the summing nodes), and the select that toggles between three and
+four units then moves X1 by one unit, vref/7 = 0.129 V, in alternate cycles. Released before an
+odd cycle, X1 toggled between 0 and +0.129 V, so the -0.45 V move of cycle 30 started one unit
+high. The reset is now held for two cycles, X1 toggles between -0.129 V and 0, and it stands at
+-0.448 V before the step (a saved run of the same deck at tt). ``convert`` is not affected,
+because there the loop chooses its own codes from X1 = 0.
+
+Settling slower with the real next stage
+----------------------------------------
+
+``int1_settle`` and ``int1_noise`` loaded X1 with a plain 0.5 pF a side. They now load it with a
+whole second integrator and the adder, as in the modulator. With that load and the start from
+the reset, ``settle_ns`` at ss_cold moved from 111.1 ns to 123.1 ns and ``settle_fine_ns`` from
+137.9 ns to 156.5 ns (``signoff sim signoff/field_ear.toml int1_settle --corner ss_cold,ff_hot``).
+The second integrator shorts its two input plates in p1, so at the start of every p2 X1 must
+charge Cs2 = 0.5 pF a side from X1's common mode to its new value, where the plain capacitor
+kept its charge from the cycle before. ``int1_noise`` did not move (10.44 uV at tt): in the
+integration phase the second integrator's input is the same 0.5 pF behind its switch.

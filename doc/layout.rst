@@ -19,45 +19,66 @@ horizontal metal-1 rails on every device row and as a metal-4/metal-5 grid at th
 
     +----------------------------------------------------------+
     |  D  D  D  D  D  D  D  D  D          dummy ring           |
-    |  D  Sp Sn Sp Sn Sp Sn Sp D          row 0                |
-    |  D  Fn Fp Fn Fp Fn Fp Fn D          row 1                |
-    |  D  Fp Fn Fp Fn Fp Fn Fp D          row 2                |
-    |  D  Sn Sp Sn Sp Sn Sp Sn D          row 3                |
+    |  D  Sp Sp Sn Sn Fp Fn Fn D          row 0                |
+    |  D  Fp Fp Fp Fp Sp Sn Sn D          row 1                |
+    |  D  Fn Fn Fn Fn Sn Sp Sp D          row 2                |
+    |  D  Sn Sn Sp Sp Fn Fp Fp D          row 3                |
     |  D  D  D  D  D  D  D  D  D                               |
-    |     k=0 1  2  3  4  5  6            one column a unit    |
-    +----------------------------------------------------------+
+    |     k=0 1  2  3 || 4  5  6          one column a unit    |
+    +-----------------||---------------------------------------+
     |  input TG, vrefp/vrefn switches, dacdrv, one a column    |
     +------------------+--------------------+------------------+
     |  p1e/p2e top-    |  OTA1: tails,      |  CMFB caps and   |
     |  plate switches  |  pairs, cascodes,  |  switches, rst   |
-    |  (p side)        |  replica at ends   |  switches (n)    |
+    |  (p side)        |  replica in middle |  switches (n)    |
     +------------------+--------------------+------------------+
+
+The double bar is the summing-node channel, which no other wire enters.
 
 Capacitor array
 ---------------
 
 Every capacitor of the array is the same 16.43 um square ``cap_mim_m3_1`` unit (0.55 pF), so
 Cs/Cf = 1 is set by unit count. Column k holds unit pair k (Sp = Cs_p[k], Sn = Cs_n[k]) and
-one Cf unit of each side (Fp, Fn). Even and odd columns mirror the row order, so each group
-has its centroid within a tenth of a pitch of the array centre in both directions:
+one Cf unit of each side (Fp, Fn), one in each of the four rows. The rows are chosen so that
+each group has its centroid exactly at the array centre in both directions:
 
-- Cs_p and Cs_n meet every column once, and their rows alternate (0 and 3), so a vertical
-  gradient moves both sides' Cs alike and a horizontal gradient moves Cs and Cf alike.
-- Cf_p and Cf_n take the inner rows 1 and 2, alternating, one in each column.
-- A DAC unit's two halves share a column, so a horizontal gradient moves the pair as one
-  element, which is the error that DWA shapes.
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Row in columns 0 to 6
+   * - Sp
+     - 0, 0, 3, 3, 1, 1, 2
+   * - Sn
+     - 3, 3, 0, 0, 2, 2, 1
+   * - Fp
+     - 1, 1, 1, 1, 0, 3, 3
+   * - Fn
+     - 2, 2, 2, 2, 3, 0, 0
+
+- Both sides' Cs and Cf share one centroid, so a linear gradient in either direction leaves
+  Cs/Cf and the p/n balance unchanged, and a quadratic gradient moves Cs against Cf by about
+  0.3 of its curvature.
+- A DAC unit's two halves share a column and sit symmetric about the centre row, so a
+  horizontal gradient moves the pair as one element, which is the error that DWA shapes.
 - A ring of dummy units of the same size and pitch gives every active unit the same
-  neighbours. Both plates of every dummy are tied to vss.
+  neighbours. Both plates of every dummy are tied to vss, so LVS drops them as shorted devices.
 
 The summing-side plates are the MIM top plates (``capm``, reached by via3 from metal 4), so
 the metal-3 bottom plate shields the summing nodes from the substrate and from every wire
 below. The schematic was changed to match: Cs has its top plate on ``tpp``/``tpn`` and Cf on
 ``sump``/``sumn``, and the driven nets (``bp0`` to ``bp6``, ``bn0`` to ``bn6``, ``x1p``,
 ``x1n``) take the bottom plates. The kit's MIM model has no plate parasitic, so schematic
-figures are unchanged by the swap. The top-plate nets run on metal 4 along each row and
-leave the array at its lower edge beside the centre columns. The bottom plates leave on
-metal 3 in the channel under each column. No wire of any other net crosses the array on
-metal 4 or metal 5, and no clock or reference wire runs under it.
+figures are unchanged by the swap. The top-plate nets (``tpp``, ``tpn``, ``sump``, ``sumn``)
+run on metal 4 and leave the array through a channel of their own between columns 3 and 4,
+down to the OTA. A metal-3 vss strip runs under them through the array and the switch row,
+with vss guard wires beside them on metal 4, and no bottom-plate or driver wire enters the
+channel. Otherwise unit 3 would carry a few fF to the summing nodes that no other unit has,
+about 0.4 % of its weight from the bottom-plate wire and as much again from its driver's gate
+lines. The bottom plates leave on metal 3 in the gap beside each column, on the same side in
+every column. No wire of any other net crosses the array on metal 4 or metal 5, and no clock
+or reference wire runs under it.
 
 Switches and drivers
 --------------------
@@ -80,13 +101,20 @@ The OTA is drawn as rows of equal fingers, NMOS in the substrate at the bottom a
 one n-well on vdd above:
 
 - The input pairs MP1a/MP1b (8 fingers of 14.75/2 a side) and MN1a/MN1b (8 fingers of
-  2.125/2 a side) are interdigitated as ABBA ABBA with one dummy finger at each end of each
-  row, so the two halves share one centroid and see the same neighbours.
-- The cascodes MP2 and MN2 are interdigitated the same way in the rows next to the pairs.
+  2.125/2 a side) are interdigitated as ABBA ABBA on the shared source, so the two halves
+  share one centroid and see the same neighbours.
+- The cascodes MP2 and MN2 share no net between the halves, so they are ordered
+  AABBBBAAAABBBBAA, where only same-letter neighbours share diffusion and both halves keep
+  one centroid with four diffusion breaks.
+- Every row ends in dummy fingers on their own diffusion, with every terminal on the rail
+  (vdd for PMOS, vss for NMOS), so LVS drops them as shorted devices. A dummy that shared
+  diffusion with a real finger would be a device that the schematic lacks.
 - The tail units (25 PMOS of 8/1, 12 NMOS of 1.2/1) fill the outer rows. The replica's own
   units (two PMOS tail units, one NMOS tail unit, one finger of each pair and cascode) stand
-  at the ends of the same rows in the same orientation, because the tail currents are set by
-  their match to the replica.
+  in the middle of the same rows in the same orientation (ABBAABBA R ABBAABBA), with a
+  diffusion break and a rail dummy on each side, because the tail currents and vcmi are set by
+  their match to the OTA. The IBIAS diode and the second integrator's source share the PMOS
+  tail row.
 - The bias branches, the IBIAS diode, the resistors (``res_high_po_0p35``) and the
   decoupling devices sit beside the replica.
 - The CMFB's four small MIM capacitors and its sixteen switches sit at the right of the OTA,
