@@ -63,7 +63,6 @@ cxna x1na 0 0.7p
 cxpb x1pb 0 0.7p
 cxnb x1nb 0 0.7p
 
-.include $ROOT/cells/int1.spice
 
 .save v(p1e) v(xa.bp0) v(xa.bn0) v(xa.bp6) v(xa.bn6) v(xb.bp0) v(xb.bn0) v(xb.bp6) v(xb.bn6)
 + v(xa.tpp) v(xa.tpn) v(xb.tpp) v(xb.tpn)

@@ -82,7 +82,6 @@ rrstb rstbs rstb 50
 xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi vcmo iota2
 + p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss int1
 
-.include $ROOT/cells/int1.spice
 .include $ROOT/cells/int2.spice
 .include $ROOT/cells/ota2.spice
 .include $ROOT/cells/ota2_cmfb.spice

@@ -68,7 +68,6 @@ cln x1n 0 0.5p
 xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi vcmo iota2
 + p1 p1b p1e p1eb p2 p2b p2e p2eb vss vdd vdd vss int1
 
-.include $ROOT/cells/int1.spice
 
 .save i(vsup) v(x1p) v(x1n) v(vcmo)
 .tran 2n {tstop}

@@ -30,7 +30,6 @@ rrst rst rst_n 50
 
 xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
 
-.include $ROOT/cells/int1.spice
 .include $ROOT/cells/int2.spice
 .include $ROOT/cells/quantizer.spice
 .include $ROOT/cells/field_ear.spice
