@@ -73,13 +73,13 @@ xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi v
 .tran 2n {tstop}
 
 * FIGURES
-* The ratio takes the whole first integrator's supply current against its design value of 60 uA
-* (tail 50 uA, replica tail 4 uA, cascode bias branches 2 uA, IBIAS 2 uA, second integrator bias 2 uA).
+* The ratio takes the whole first integrator's supply current against its design value of 70 uA
+* (tail 60 uA, replica tail 4 uA, cascode bias branches 2 uA, IBIAS 2 uA, second integrator bias 2 uA).
 .meas tran supply avg i(vsup) from={tstop-4*period} to={tstop}
 .meas tran x1cm avg par('(v(x1p)+v(x1n))/2') from={tstop-2*period} to={tstop}
 .meas tran vcmo_end avg v(vcmo) from={tstop-2*period} to={tstop}
 .meas tran supply_ua param='-supply*1e6'
-.meas tran bias_ratio param='supply_ua/60'
+.meas tran bias_ratio param='supply_ua/70'
 .meas tran cm_error_mv param='abs(x1cm-vcmo_end)*1000'
 
 .end

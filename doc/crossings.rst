@@ -254,14 +254,15 @@ Possible mends, none of them tried:
 A project row on ``quantizer.worst_lsb`` with ``at = {vdd = 1.62}`` on the ff_hot corner
 would hold this case in CI. It is exactly the ff_lo_hot crossing, and
 ``signoff sim signoff/field_ear.toml quantizer --corner ff_hot --at vdd=1.62`` on the same tree
-read the same 0.2592 LSB (gain 0.9437). The row stays out of the project until the quantizer
-is mended.
+read the same 0.2592 LSB (gain 0.9437). That row is now in the project as
+``quantizer_transitions_low_supply``, and it stands on the pending list with this figure until
+the quantizer is mended.
 
 Other findings
 --------------
 
 - ``int1_settle_fine`` is a stretch row and gates nothing. It misses at both fast crossings
-  (168.1 ns and 169.9 ns), as it already does at ff_hot in CI.
+  (168.1 ns and 169.9 ns), as it does on the extracted netlist at every CI corner.
 - The worst 0.1 % settling is 127.5 ns at ff_hot_rc_high, 12.5 ns inside the limit. Fast
   devices with high capacitors are not a CI corner and no ``at`` reaches them, so this margin
   is seen only here.

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first build, by reading and by hand
-calculation with the loop equations. The table keeps each fault that held, how serious it
+calculation with the loop equations, and the floorplan of the drawn first integrator once more
+before it was drawn, by reading the specification, the floorplan and the netlists (rows L1 to
+L5). The table keeps each fault that held, how serious it
 is, what was done, and the run or test that now covers it. Rows marked *open* are listed in
 ``signoff/pending`` until their part is built.
 
@@ -120,9 +122,12 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
        each, before the drawn block's checks, the model samples and the faults, would take
        50 to 60 minutes on 8 cores.
      - medium
-     - The convert transient is made cheaper with the same codes within one code step, the
-       settling bench forces its fine time points only around the step, and the two
-       configurations run side by side.
+     - The settling bench forces its fine time points only around the step (800 s to 114 s a
+       run at tt), the two configurations run side by side, and the modulator gets two more jobs than
+       cores so that its nine conversion runs can start together. Making the convert transient
+       itself cheaper is still open: the XSPICE
+       bridges force trtol to 1 for the whole circuit, and trtol at 7 cut the CPU time to 55 %
+       but moved the code at +-0.5 FS by 24 steps.
      - The README's CPU table, from a timed ``.ci/run``.
    * - T4
      - A layout fault aimed at extracted settling is not caught: a p2e switch at half width
@@ -166,7 +171,9 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - The cascodes share no net between the halves, so ABBA ordering needs a diffusion
        break at every A/B boundary, and a dummy in a break would tie vop to von.
      - low
-     - AABBBBAAAABBBBAA for MP2 and MN2.
+     - Planned as AABBBBAAAABBBBAA. Drawn as four-finger units A B R B A, because MN2's finger
+       pitch leaves no room for three lanes over a two-finger unit. Each unit holds one half,
+       so no break ties the halves, and both keep one centroid.
      - The layout script and ``lvs``.
    * - L5
      - The replica's single devices at the row ends sit about 25 um from the OTA centroid,

@@ -94,3 +94,39 @@ The second integrator shorts its two input plates in p1, so at the start of ever
 charge Cs2 = 0.5 pF a side from X1's common mode to its new value, where the plain capacitor
 kept its charge from the cycle before. ``int1_noise`` did not move (10.44 uV at tt): in the
 integration phase the second integrator's input is the same 0.5 pF behind its switch.
+
+Extracted settling over its limit in the first drawing
+------------------------------------------------------
+
+The first drawing of ``int1`` read 143.3 ns of extracted settling at ss_cold against 140 ns.
+The output wires x1p and x1n ran side by side with 89 fF between them, and the summing-side bus
+sump ran beside tpn with 71 fF. Coupling between the two sides of a differential node adds to
+the load of both. The x1p and x1n wires were pulled apart and a vss bus put between the p-side
+and n-side top-plate buses, which cut the two couplings to 38 fF and 32 fF and the settling to
+139.4 ns (``signoff run signoff/int1.toml``, commit 2a4edbd).
+
+Fine settling at the slow corner
+--------------------------------
+
+The 0.01 % stretch row missed at ff_hot by 2.2 ns in the first build (142.2 ns). With the
+second integrator as load and the start from the reset, ff_hot reads 137.7 ns and ss_cold is the
+slow corner at 156.5 ns. A saved run at ff_hot shows why the fine band is slow: after about
+30 ns of slewing from the wrong-way jump (to -1.33 V differential 5 ns after the edge), X1
+settles as one clean exponential with a time constant of 12.5 ns, with no ringing and with its
+common mode settled to 1 mV. The fine band is set by the linear time constant, gm against the
+load, and not by the CMFB or the p2e switch (20/40 um, about 0.4 ns with Cs).
+
+One attempt was made on the schematic: the OTA 20 % wider at the same current density (MP1
+17.7 um, MP2 25.2 um, MN1 2.55 um, MN2 3 um a finger, 30 PMOS and 14 NMOS tail units, 60 uA in
+all), which keeps the output window and the replica's match. At ss_cold it read 107.1 ns
+(0.1 %) and 136.7 ns (0.01 %) against 123.1 ns and 156.5 ns, and at tt and ff_hot 94.4 and
+92.5 ns (0.1 %), 119.8 and 118.7 ns (0.01 %). Every other first-integrator row held at the three
+corners (``ota1_ac``, ``ota1_window`` with 254.8 mV at ff_hot and 1.62 V, ``int1_noise`` 9.7 to
+10.8 uV, ``int1_startup``), for about 18 uW more at tt. These figures are from
+``signoff sim signoff/field_ear.toml int1_settle ota1_ac ota1_window int1_noise int1_startup``
+on a copy of commit 0720b2f with the wider OTA.
+
+The wider OTA was adopted, and the drawing's OTA rows were redrawn to it. On the extracted
+layout ``int1_settle`` reads 108.5, 119.6 and 107.9 ns (0.1 %) and 138.5, 155.6 and 139.9 ns
+(0.01 %) at tt, ss_cold and ff_hot, against 139.4 ns (0.1 %) and 178.5 ns (0.01 %) at ss_cold
+before (``signoff run signoff/int1.toml``). The 0.01 % stretch row still misses at ss_cold.

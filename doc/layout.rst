@@ -100,8 +100,8 @@ OTA and replica
 The OTA is drawn as rows of equal fingers, NMOS in the substrate at the bottom and PMOS in
 one n-well on vdd above:
 
-- The input pairs MP1a/MP1b (8 fingers of 14.75/2 a side) and MN1a/MN1b (8 fingers of
-  2.125/2 a side) are interdigitated as ABBA ABBA on the shared source, so the two halves
+- The input pairs MP1a/MP1b (8 fingers of 17.7/2 a side) and MN1a/MN1b (8 fingers of
+  2.55/2 a side) are interdigitated as ABBA ABBA on the shared source, so the two halves
   share one centroid and see the same neighbours.
 - The cascodes MP2 and MN2 share no net between the halves, so they are ordered
   AABBBBAAAABBBBAA, where only same-letter neighbours share diffusion and both halves keep
@@ -109,7 +109,7 @@ one n-well on vdd above:
 - Every row ends in dummy fingers on their own diffusion, with every terminal on the rail
   (vdd for PMOS, vss for NMOS), so LVS drops them as shorted devices. A dummy that shared
   diffusion with a real finger would be a device that the schematic lacks.
-- The tail units (25 PMOS of 8/1, 12 NMOS of 1.2/1) fill the outer rows. The replica's own
+- The tail units (30 PMOS of 8/1, 14 NMOS of 1.2/1) fill the outer rows. The replica's own
   units (two PMOS tail units, one NMOS tail unit, one finger of each pair and cascode) stand
   in the middle of the same rows in the same orientation (ABBAABBA R ABBAABBA), with a
   diffusion break and a rail dummy on each side, because the tail currents and vcmi are set by
@@ -132,3 +132,51 @@ Ports
 
 Every port is labelled on metal in the top cell at the cell edge: inputs and references at
 the top left, clock phases and selects at the bottom, bias and outputs at the right.
+
+As drawn
+--------
+
+``layout/int1.tcl`` draws the cell in 75,320 um2 (``int1.area_um2``), with 4.55 pF of extracted
+wiring capacitance (``int1.wiring_fF``), from ``signoff run signoff/int1.toml`` on a copy of
+commit 2a4edbd with the OTA widened to its present sizes. It departs from the plan above where the kit's generators or the wiring room asked for
+it:
+
+- The input pairs are two-finger units, each on its own diffusion, ordered A B B A R A B B A,
+  because the generator cannot interleave two devices on one shared source. The cascodes are
+  four-finger units ordered A B R B A, because MN2's 0.79 um finger pitch leaves no room for
+  three metal-3 lanes over a two-finger unit. Both keep one centroid for the two halves.
+- The replica has a diffusion break on each side and no rail dummy of its own. Rail dummies
+  stand at the ends of every OTA row. The tails are two multi-finger devices either side of
+  the replica. The other bias devices sit outside the dummies.
+- The resistors (series bars of ``res_high_po_0p35``) form a block right of the OTA, and the
+  three decoupling devices a row under the clock channel.
+- The p-tap guard ring surrounds the NMOS rows only. The PMOS rows have an n-tap rail each.
+- Each top plate reaches a metal-5 stripe through via4 in the row gap, because the kit cell's
+  via3 cannot be overlapped. Four stripes a column, one a net, land on metal-4 buses under the
+  bottom dummy row, and the four summing-side nets drop to the OTA on metal 5 through a 12 um
+  channel between columns 3 and 4. A metal-3 vss shield runs under the drops, and a metal-4
+  vss bus separates the p-side and n-side buses. There are no metal-4 guard wires beside the
+  drops.
+- The bottom plates leave through a metal-3 tab on the right of each unit onto metal-2 wires in
+  the gap. The Cf bottom plates run up to x1p and x1n buses above the array and down the right
+  edge of the cell.
+- vrefp and vrefn are metal-2 tracks in the switch channel. The clock and reference tracks
+  cross the summing-node channel on metal 2, under the metal-3 shield.
+- The 20 um p2e NMOS is two single-finger 10 um devices, because the generator alternates gate
+  contacts on multi-finger devices of L = 0.15 um. The 40 um PMOS is four 10 um fingers.
+- Only the OTA rows carry MOS dummies.
+- The replica's fingers keep the replica's own widths (14.75, 21, 2.5 and 2.125 um), narrower
+  than the OTA fingers beside them, at the same current density and orientation.
+- A second n-tap rail runs above the PMOS cascodes, because their 25.2 um diffusion would
+  otherwise lie more than 15 um from a tap.
+- The tails have odd finger counts (7 + 7 NMOS, 15 + 15 PMOS), so each has the tail node on one
+  edge and the supply on the other, and the mirror symmetry about the replica is not exact.
+- The select inputs are labelled at the lower edge of each column, the clock phases in the
+  channel under the OTA, and the bias ports on their spines right of the OTA, not at the cell
+  edge. Supplies are metal-1 rails tied by metal-5 straps to two metal-4 buses at the bottom.
+
+The first drawing read 143.3 ns of extracted settling at ss_cold. Pulling the x1p and x1n
+wires apart and putting a vss bus between the p-side and n-side top-plate buses cut the x1p to
+x1n coupling from 89 fF to 38 fF and the sump to tpn coupling from 71 fF to 32 fF, and the
+settling to 139.4 ns. With the OTA widened 20 % at the same current density it reads
+119.6 ns at ss_cold.

@@ -381,20 +381,20 @@ set ox 100.0
 proc ox {dx} {expr {$::ox + $dx}}
 set yr(mnt) 0.0
 set yr(mn1) 7.7
-set yr(mn2) 16.0
-set yr(mp2) 24.0
-set yr(mp1) 50.5
-set yr(mpt) 70.8
+set yr(mn2) 16.45
+set yr(mp2) 24.95
+set yr(mp1) 55.65
+set yr(mpt) 78.9
 proc yc {row w} {expr {$::yr($row) + 0.6 + $w / 2.0}}
 
 # nmos tails
-mos mnt_l nl 1.2 1 6 [ox -5.5] [yc mnt 1.2]
-mos mnt_r nl 1.2 1 6 [ox 5.5] [yc mnt 1.2]
+mos mnt_l nl 1.2 1 7 [ox -6.145] [yc mnt 1.2]
+mos mnt_r nl 1.2 1 7 [ox 6.145] [yc mnt 1.2]
 mos mntr nl 1.2 1 1 [ox 0] [yc mnt 1.2]
 mos mncp n 1.5 1 1 [ox 16.6] [yc mnt 1.5]
 mos mndb n 1.5 1 1 [ox 19.2] [yc mnt 1.5]
-dummy dmnt_l nl 1.2 1 [ox -10.8] $yr(mnt)
-dummy dmnt_r nl 1.2 1 [ox 10.8] $yr(mnt)
+dummy dmnt_l nl 1.2 1 [ox -12.09] $yr(mnt)
+dummy dmnt_r nl 1.2 1 [ox 12.09] $yr(mnt)
 rail n [ox -25.8] [ox 25.8] $yr(mnt)
 tie mnt_l b $yr(mnt)
 tie mnt_r b $yr(mnt)
@@ -405,76 +405,81 @@ tie mndb b $yr(mnt)
 # nmos pairs
 set pairs {l0 -19.95 a l1 -14.8 b l2 -9.65 b l3 -4.5 a r3 4.5 a r2 9.65 b r1 14.8 b r0 19.95 a}
 foreach {tag dx half} $pairs {
-    mos mn1${half}_$tag nl 2.125 2 2 [ox $dx] [yc mn1 2.125]
+    mos mn1${half}_$tag nl 2.55 2 2 [ox $dx] [yc mn1 2.55]
 }
 mos mn1r nl 2.125 2 1 [ox 0] [yc mn1 2.125]
-dummy dmn1_l nl 2.125 2 [ox -23.975] $yr(mn1)
-dummy dmn1_r nl 2.125 2 [ox 23.975] $yr(mn1)
+dummy dmn1_l nl 2.55 2 [ox -23.975] $yr(mn1)
+dummy dmn1_r nl 2.55 2 [ox 23.975] $yr(mn1)
 rail n [ox -25.8] [ox 25.8] $yr(mn1)
 
 # nmos cascodes
-mos mn2a_l nl 2.5 0.5 4 [ox -6.85] [yc mn2 2.5]
-mos mn2b_l nl 2.5 0.5 4 [ox -3.0] [yc mn2 2.5]
+mos mn2a_l nl 3 0.5 4 [ox -6.85] [yc mn2 3]
+mos mn2b_l nl 3 0.5 4 [ox -3.0] [yc mn2 3]
 mos mn2r nl 2.5 0.5 1 [ox 0] [yc mn2 2.5]
-mos mn2b_r nl 2.5 0.5 4 [ox 3.0] [yc mn2 2.5]
-mos mn2a_r nl 2.5 0.5 4 [ox 6.85] [yc mn2 2.5]
+mos mn2b_r nl 3 0.5 4 [ox 3.0] [yc mn2 3]
+mos mn2a_r nl 3 0.5 4 [ox 6.85] [yc mn2 3]
 mos mncd nl 0.42 0.5 1 [ox 13.5] [yc mn2 0.42]
-dummy dmn2_l nl 2.5 0.5 [ox -9.6] $yr(mn2)
-dummy dmn2_r nl 2.5 0.5 [ox 9.6] $yr(mn2)
+dummy dmn2_l nl 3 0.5 [ox -9.6] $yr(mn2)
+dummy dmn2_r nl 3 0.5 [ox 9.6] $yr(mn2)
 rail n [ox -25.8] [ox 25.8] $yr(mn2)
 
 # pmos cascodes
-mos mp2a_l pl 21 1 4 [ox -10.05] [yc mp2 21]
-mos mp2b_l pl 21 1 4 [ox -4.2] [yc mp2 21]
+mos mp2a_l pl 25.2 1 4 [ox -10.05] [yc mp2 25.2]
+mos mp2b_l pl 25.2 1 4 [ox -4.2] [yc mp2 25.2]
 mos mp2r pl 21 1 1 [ox 0] [yc mp2 21]
-mos mp2b_r pl 21 1 4 [ox 4.2] [yc mp2 21]
-mos mp2a_r pl 21 1 4 [ox 10.05] [yc mp2 21]
+mos mp2b_r pl 25.2 1 4 [ox 4.2] [yc mp2 25.2]
+mos mp2a_r pl 25.2 1 4 [ox 10.05] [yc mp2 25.2]
 mos mpcd pl 5.88 1 1 [ox 16.8] [yc mp2 5.88]
-dummy dmp2_l pl 21 1 [ox -13.965] $yr(mp2)
-dummy dmp2_r pl 21 1 [ox 13.965] $yr(mp2)
-rail p [ox -25.8] [ox 25.8] $yr(mp2)
+dummy dmp2_l pl 25.2 1 [ox -13.965] $yr(mp2)
+dummy dmp2_r pl 25.2 1 [ox 13.965] $yr(mp2)
+rail p [ox -29.5] [ox 28.8] $yr(mp2)
+# The cascode diffusion is too tall for the rail alone to keep it within 15 um of a tap
+# (LU.3), so a second tap runs over its gate contacts.
+set ytap 51.75
+rail p [ox -29.5] [ox 28.8] $ytap
 
 # pmos pairs
 foreach {tag dx half} $pairs {
-    mos mp1${half}_$tag pl 14.75 2 2 [ox $dx] [yc mp1 14.75]
+    mos mp1${half}_$tag pl 17.7 2 2 [ox $dx] [yc mp1 17.7]
 }
 mos mp1r pl 14.75 2 1 [ox 0] [yc mp1 14.75]
-dummy dmp1_l pl 14.75 2 [ox -23.975] $yr(mp1)
-dummy dmp1_r pl 14.75 2 [ox 23.975] $yr(mp1)
-rail p [ox -25.8] [ox 25.8] $yr(mp1)
+dummy dmp1_l pl 17.7 2 [ox -23.975] $yr(mp1)
+dummy dmp1_r pl 17.7 2 [ox 23.975] $yr(mp1)
+rail p [ox -29.5] [ox 28.8] $yr(mp1)
 
 # pmos tails with the bias mirror units
-mos mpt_l p 8 1 12 [ox -9.72] [yc mpt 8]
+mos mpt_l p 8 1 15 [ox -11.655] [yc mpt 8]
 mos mptr p 8 1 2 [ox 0] [yc mpt 8]
-mos mpt_r p 8 1 13 [ox 10.365] [yc mpt 8]
-mos mpb p 8 1 1 [ox -21.0] [yc mpt 8]
-mos mpo p 8 1 1 [ox -24.0] [yc mpt 8]
-mos mpcn p 4.46 1 1 [ox 22.2] [yc mpt 4.46]
-mos mpcm p 3.5 1 1 [ox 25.0] [yc mpt 3.5]
-dummy dmpt_l p 8 1 [ox -18.7] $yr(mpt)
-dummy dmpt_r p 8 1 [ox 20.0] $yr(mpt)
-rail p [ox -25.5] [ox 26.3] $yr(mpt)
+mos mpt_r p 8 1 15 [ox 11.655] [yc mpt 8]
+mos mpb p 8 1 1 [ox -24.875] [yc mpt 8]
+mos mpo p 8 1 1 [ox -27.875] [yc mpt 8]
+mos mpcn p 4.46 1 1 [ox 24.775] [yc mpt 4.46]
+mos mpcm p 3.5 1 1 [ox 27.575] [yc mpt 3.5]
+dummy dmpt_l p 8 1 [ox -22.575] $yr(mpt)
+dummy dmpt_r p 8 1 [ox 22.575] $yr(mpt)
+rail p [ox -29.5] [ox 28.8] $yr(mpt)
 foreach d {mpt_l mptr mpt_r} {tie $d b $yr(mpt)}
 foreach d {mpb mpo mpcn mpcm} {tie $d b $yr(mpt)}
-rect nwell [ox -26.1] [expr {$yr(mp2) - 0.6}] [ox 26.6] 80.3
+rect nwell [ox -30.1] [expr {$yr(mp2) - 0.6}] [ox 29.3] [expr {$yr(mpt) + 9.5}]
 
 # p-tap guard ring round the NMOS rows, closed by the tail rail at the bottom
+set yring 21.35
 foreach xr [list [ox -26.6] [ox 26.6]] {
-    rect psd [expr {$xr - 0.25}] $yr(mnt) [expr {$xr + 0.25}] 20.4
-    rect psc [expr {$xr - 0.085}] 0.4 [expr {$xr + 0.085}] 20.0
-    rect li [expr {$xr - 0.085}] $yr(mnt) [expr {$xr + 0.085}] 20.4
-    rect mcon [expr {$xr - 0.085}] 0.4 [expr {$xr + 0.085}] 20.0
-    rect m1 [expr {$xr - 0.2}] $yr(mnt) [expr {$xr + 0.2}] 20.4
+    rect psd [expr {$xr - 0.25}] $yr(mnt) [expr {$xr + 0.25}] $yring
+    rect psc [expr {$xr - 0.085}] 0.4 [expr {$xr + 0.085}] [expr {$yring - 0.4}]
+    rect li [expr {$xr - 0.085}] $yr(mnt) [expr {$xr + 0.085}] $yring
+    rect mcon [expr {$xr - 0.085}] 0.4 [expr {$xr + 0.085}] [expr {$yring - 0.4}]
+    rect m1 [expr {$xr - 0.2}] $yr(mnt) [expr {$xr + 0.2}] $yring
 }
-rail n [ox -26.85] [ox 26.85] 20.4
+rail n [ox -26.85] [ox 26.85] $yring
 
 # OTA channels
 chan ct 3.3 {sn snr vcmfb vtail vcasp vbn}
-chan c1 11.6 {sump sumn vcmi dnr dna dnb}
-chan cc 20.3 {vcasn x1p x1n vcmi qn}
-chan cd 46.8 {vcasp dpa dpb dpr qp}
-chan ce 67.1 {sump sumn vcmi sp spr}
-chan cf 80.6 {vbp ibias iota2 vcasn vbn}
+chan c1 12.05 {sump sumn vcmi dnr dna dnb}
+chan cc 21.25 {vcasn x1p x1n vcmi qn}
+chan cd 51.95 {vcasp dpa dpb dpr qp}
+chan ce 75.2 {sump sumn vcmi sp spr}
+chan cf 88.7 {vbp ibias iota2 vcasn vbn}
 
 # four-finger units: a at the outer strip, gate outside and b inside the centre
 proc unit4 {dev p ca na cb nb cg ng} {
@@ -484,10 +489,10 @@ proc unit4 {dev p ca na cb nb cg ng} {
     to $cg $ng $dev g [expr {-0.5 * $p * $s}]
 }
 
-to ct sn mnt_l a -3.87
-to ct sn mnt_r a 3.87
-to ct vcmfb mnt_l g 0
-to ct vcmfb mnt_r g 0
+to ct sn mnt_l a 0.645
+to ct sn mnt_r a 0.645
+to ct vcmfb mnt_l g -0.645
+to ct vcmfb mnt_r g -0.645
 to ct snr mntr a
 to ct vtail mntr g
 to ct vcasp mncp a
@@ -536,10 +541,10 @@ to cd dpr mp1r a
 to ce spr mp1r b
 to ce vcmi mp1r g
 
-to ce sp mpt_l a -5.08
-to ce sp mpt_l a 5.22
-to ce sp mpt_r a -5.865
-to ce sp mpt_r a 4.435
+to ce sp mpt_l a -3.145
+to ce sp mpt_l a 7.155
+to ce sp mpt_r a -7.155
+to ce sp mpt_r a 3.145
 to cf vbp mpt_l g 0
 to cf vbp mpt_r g 0
 to ce spr mptr a -1.29
@@ -566,7 +571,7 @@ mos xpsp pl 10 0.35 4 48.0 [expr {$yl(p) + 5.6}]
 mos xpzp pl 2 0.35 1 51.6 [expr {$yl(p) + 1.6}]
 rail p 41.0 54.0 $yl(p)
 rect nwell 40.4 [expr {$yl(p) - 0.6}] 54.6 30.4
-chan lm 13.6 {tpp sump vcmi x1p p1e p2e rst}
+chan lm 14.05 {tpp sump vcmi x1p p1e p2e rst}
 chan lt 30.6 {p1eb p2eb rstb}
 foreach {dev na nb ng} {xnrp tpp vcmi p1e xnsp0 tpp sump p2e xnsp1 tpp sump p2e xnzp x1p sump rst} {
     to lm $na $dev a
@@ -604,7 +609,7 @@ mos xpsn pl 10 0.35 4 152.0 [expr {$yl(p) + 5.6}]
 mos xpzn pl 2 0.35 1 148.4 [expr {$yl(p) + 1.6}]
 rail p 146.0 159.0 $yl(p)
 rect nwell 145.4 [expr {$yl(p) - 0.6}] 159.6 30.4
-chan rm 13.6 {tpn sumn vcmi x1n p1e p2e rst}
+chan rm 14.05 {tpn sumn vcmi x1n p1e p2e rst}
 chan rt 30.6 {p1eb p2eb rstb}
 foreach {dev na nb ng} {xnzn x1n sumn rst xnsn1 tpn sumn p2e xnsn0 tpn sumn p2e xnrn tpn vcmi p1e} {
     to rm $na $dev a
@@ -712,29 +717,29 @@ proc bias {xs i y xspine} {
     m2 $x $y $xspine $y
 }
 set x 148.0
-set rb [bars rb 3 36 $x 57.0]
-bias $rb 0 38.0 136.1
-bias $rb 2 76.0 135.4
+set rb [bars rb 3 36 $x 62.0]
+bias $rb 0 43.0 138.6
+bias $rb 2 81.0 137.9
 set x [expr {$x + 0.83 + 1.5 + 0.83 * 1.5}]
-set rt [bars rt 2 27 [expr {$x + 0.415}] 54.85]
-bias $rt 0 40.0 127.7
-bias $rt 1 40.7 129.8
+set rt [bars rt 2 27 [expr {$x + 0.415}] 59.85]
+bias $rt 0 45.0 130.2
+bias $rt 1 45.7 132.3
 set x [expr {$x + 0.83 + 1.5 + 0.83 * 7}]
-set rwp [bars rwp 15 31 $x 57.9]
-bias $rwp 0 41.4 131.2
-bias $rwp 14 74.4 137.5
+set rwp [bars rwp 15 31 $x 62.9]
+bias $rwp 0 46.4 133.7
+bias $rwp 14 79.4 140.0
 set x [expr {$x + 0.83 * 7 + 1.5 + 0.83 * 6}]
-set rwn [bars rwn 12 33 [expr {$x - 0.415}] 59.95]
-bias $rwn 0 42.1 137.5
-bias $rwn 11 42.8 131.9
+set rwn [bars rwn 12 33 [expr {$x - 0.415}] 64.95]
+bias $rwn 0 47.1 140.0
+bias $rwn 11 47.8 134.4
 set x [expr {$x + 0.83 * 6 + 1.5 + 0.83 * 3}]
-set rcn [bars rcn 6 27 [expr {$x - 0.415}] 58.35]
-bias $rcn 0 43.5 134.7
-bias $rcn 5 44.2 133.3
+set rcn [bars rcn 6 27 [expr {$x - 0.415}] 63.35]
+bias $rcn 0 48.5 137.2
+bias $rcn 5 49.2 135.8
 set x [expr {$x + 0.83 * 3 + 1.5 + 0.83 * 3}]
-set rcp [bars rcp 6 27 [expr {$x - 0.415}] 59.75]
-bias $rcp 0 44.9 132.6
-bias $rcp 5 45.6 134.0
+set rcp [bars rcp 6 27 [expr {$x - 0.415}] 64.75]
+bias $rcp 0 49.9 135.1
+bias $rcp 5 50.6 136.5
 
 # DECOUPLING
 set yd -26.0
@@ -750,26 +755,26 @@ foreach {dev net} {dcmi vcmi dcmo vcmo dtail vtail} {
 
 # OTA SPINES
 # sump, vcasp, vbn and x1p run left of the OTA, the other nets that leave it to the right
-spine sump [ox -27.0] {c1 ce lm} {} 91.0
-spine vcasp [ox -27.7] {ct cd}
-spine vbn [ox -28.4] {ct cf}
-spine x1p [ox -29.1] {cc lm} {} 33.5
-spine sumn [ox 27.0] {c1 ce rm} {} 89.0
-spine vcmi [ox 27.7] {c1 cc ce cb rm} 40.0
-spine vcasn [ox 28.4] {cc cf}
-spine x1n [ox 29.1] {cc rm} {} 36.0
-spine vtail [ox 29.8] {ct cb} {} 40.7
-spine vcmfb [ox 30.5] {ct cb}
-spine dpr [ox 31.2] {cd} 41.4
-spine dnr [ox 31.9] {c1} 42.8
-spine spr [ox 32.6] {ce} 44.9
-spine snr [ox 33.3] {ct} 44.2
-spine qp [ox 34.0] {cd} 45.6
-spine qn [ox 34.7] {cc} 43.5
-spine vbp [ox 35.4] {cf} 76.0
-spine ibias [ox 36.1] {cf} 38.0 85.0
-spine iota2 [ox 36.8] {cf} {} 85.0
-spine vcmo [ox 37.5] {cb} 74.4
+spine sump [ox -31.0] {c1 ce lm} {} 95.0
+spine vcasp [ox -31.7] {ct cd}
+spine vbn [ox -32.4] {ct cf}
+spine x1p [ox -33.1] {cc lm} {} 33.5
+spine sumn [ox 29.5] {c1 ce rm} {} 93.0
+spine vcmi [ox 30.2] {c1 cc ce cb rm} 45.0
+spine vcasn [ox 30.9] {cc cf}
+spine x1n [ox 31.6] {cc rm} {} 36.0
+spine vtail [ox 32.3] {ct cb} {} 45.7
+spine vcmfb [ox 33.0] {ct cb}
+spine dpr [ox 33.7] {cd} 46.4
+spine dnr [ox 34.4] {c1} 47.8
+spine spr [ox 35.1] {ce} 49.9
+spine snr [ox 35.8] {ct} 49.2
+spine qp [ox 36.5] {cd} 50.6
+spine qn [ox 37.2] {cc} 48.5
+spine vbp [ox 37.9] {cf} 81.0
+spine ibias [ox 38.6] {cf} 43.0 85.0
+spine iota2 [ox 39.3] {cf} {} 85.0
+spine vcmo [ox 40.0] {cb} 79.4
 
 # CMFB SPINES
 set x 219.0
@@ -901,7 +906,7 @@ foreach X {-12 192} {
 # SUMMING-NODE CHANNEL
 # The four top-plate nets drop on m5 between columns 3 and 4, then fan out on m4 to their spines.
 set drop {
-    tpp {97.0 89.0 57.0}  sump {100.2 91.0 73.0}  sumn {103.4 89.0 127.0}  tpn {106.6 91.0 143.0}
+    tpp {97.0 93.0 57.0}  sump {100.2 95.0 69.0}  sumn {103.4 93.0 129.5}  tpn {106.6 95.0 143.0}
 }
 dict for {net d} $drop {
     lassign $d xdrop yfan xsp
@@ -915,17 +920,17 @@ dict for {net d} $drop {
 rect m3 97.5 92.5 106.5 [rowy -1]
 foreach y {0 32.4} {v1 102.0 [expr {$ytile + $y}]; v2 102.0 [expr {$ytile + $y}]}
 v3 102.0 143.2
-spine tpp 57.0 {lm} {} 89.0
-spine tpn 143.0 {rm} {} 91.0
+spine tpp 57.0 {lm} {} 93.0
+spine tpn 143.0 {rm} {} 95.0
 
 # OUTPUTS
 # x1p and x1n come down the right side from the array to the CMFB and the OTA, kept apart
 # because their coupling loads the OTA differentially
 spine x1p 224.6 {km} 33.5 261.6
 spine x1n 228.0 {km} 36.0 264.5
-m2 [ox -29.1] 33.5 224.6 33.5
-m2 [ox 29.1] 36.0 228.0 36.0
-foreach {x y} [list 224.6 33.5 228.0 36.0 [ox -29.1] 33.5 [ox 29.1] 36.0] {v2 $x $y}
+m2 [ox -33.1] 33.5 224.6 33.5
+m2 [ox 31.6] 36.0 228.0 36.0
+foreach {x y} [list 224.6 33.5 228.0 36.0 [ox -33.1] 33.5 [ox 31.6] 36.0] {v2 $x $y}
 foreach {name x y} {ccp 199.0 33.5 ccn 212.0 36.0} {
     m4 $x [expr {$ycap + 3.0}] $x $y 0.4
     v3 $x $y
@@ -944,9 +949,11 @@ proc strap {x yr ybus {xr {}}} {
     v4 $x $ybus
     wire m5 $x $yr $x $ybus 1.6
 }
-foreach y {0 7.7 16.0} {m1 73.9 $y [ox -25.8] $y}
-foreach y {0 7.7 16.0} {strap 74.5 $y $bus_vss}
-foreach y {24.0 50.5 70.8} {strap 125.8 $y $bus_vdd [ox 25.8]}
+foreach row {mnt mn1 mn2} {
+    m1 73.9 $yr($row) [ox -25.8] $yr($row)
+    strap 74.5 $yr($row) $bus_vss
+}
+foreach y [list $yr(mp2) $ytap $yr(mp1) $yr(mpt)] {strap 128.5 $y $bus_vdd}
 strap 55.5 $yl(n) $bus_vss 54.0
 strap 59.0 $yl(p) $bus_vdd 54.0
 strap 144.5 $yl(n) $bus_vss 146.0
@@ -977,10 +984,10 @@ foreach {net x} {
 } {
     port $net m2 $x [ty cb $net]
 }
-port vcmi m3 [ox 27.7] 60.0
-port vcmo m3 [ox 37.5] 60.0
-port ibias m3 [ox 36.1] 85.0
-port iota2 m3 [ox 36.8] 85.0
+port vcmi m3 [ox 30.2] 60.0
+port vcmo m3 [ox 40.0] 60.0
+port ibias m3 [ox 38.6] 85.0
+port iota2 m3 [ox 39.3] 85.0
 port x1p m3 224.6 100.0
 port x1n m3 228.0 100.0
 

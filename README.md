@@ -8,11 +8,13 @@ The first integrator uses a cascoded inverter OTA of lvt devices in which both t
 the PMOS input carry signal, biased by a replica from a bench current and closed with
 switched-capacitor common-mode feedback. Every block is a hand-written SPICE subcircuit on the
 SKY130 PDK, sized from gm/ID tables, and the data-weighted-averaging (DWA) logic is
-SystemVerilog, co-simulated in ngspice on Icarus.
+SystemVerilog, co-simulated in ngspice on Icarus. The first integrator (INT1 below, with its OTA,
+bias, CMFB, switches, select drivers and capacitor array) is drawn (`layout/int1.tcl`), and every
+bench that instantiates it simulates its extracted layout. The other blocks are schematics.
 
 ```
             +-------------------------------------------------------------+
- inp/inn -->| INT1 (ota1, 7 x 0.55 pF unit pairs, Cf 3.85 pF) --X1--+      |
+ inp/inn -->| INT1, drawn (ota1, 7 x 0.55 pF unit pairs, Cf 3.85 pF) -X1-+ |
             |   ^ 7 unit pairs to vrefp/vrefn          |           |      |
             |   |                                      v           v      |
             | dacdrv x 7 <-- sel[6:0] --+        INT2 (ota2) --X2-> adder |<-- U
@@ -74,7 +76,7 @@ clock generator only, and the DWA's synthesised cells come with its flow (pendin
 | ota1 | `cells/ota1.spice` | cascoded lvt inverter FD OTA |
 | ota1_bias | `cells/ota1_bias.spice` | replica bias from IBIAS, VCMI, VCMO, cascode biases, OTA2 bias current |
 | ota1_cmfb | `cells/ota1_cmfb.spice` | SC common-mode feedback of OTA1 |
-| int1 | `cells/int1.spice` | first integrator, merged sampling and DAC capacitors (parent) |
+| int1 | `cells/int1.spice`, drawn by `layout/int1.tcl` | first integrator, merged sampling and DAC capacitors; drawn with its OTA, bias, CMFB and drivers (floorplan in `doc/layout.rst`) |
 | ota2, ota2_cmfb | `cells/ota2.spice`, `cells/ota2_cmfb.spice` | folded-cascode FD OTA with SC CMFB |
 | int2 | `cells/int2.spice` | second integrator (parent) |
 | adder | `cells/adder.spice` | passive feed-forward sum onto the comparator inputs |
@@ -102,7 +104,8 @@ clock generator only, and the DWA's synthesised cells come with its flow (pendin
 
 The project needs the `signoff` command of this machine, which is its sign-off: only a last
 line of `SIGNOFF PASS` is signed off. It also needs ngspice 45 with d_cosim and Icarus
-Verilog 13 on the PATH, and the SKY130 PDK in `$PDK_ROOT`. On a fresh machine, set up and test
+Verilog 13, Magic 8.3 (for the layout), netgen and KLayout (which `signoff` runs for DRC and LVS)
+on the PATH, and the SKY130 PDK in `$PDK_ROOT`. On a fresh machine, set up and test
 with:
 
 ```
@@ -110,10 +113,14 @@ python3 -m pip install -r requirements.txt
 make all test
 ```
 
-`make all` builds the DWA for d_cosim (`build/rtl/dwa.vvp`) and the gm/ID tables
-(`build/gmid`); `make test` runs pytest on the project's own measurement code. `.ci/run` does
-all of that, installing its apt and pip packages first, and then runs `signoff run` on each
-configuration in `signoff/`. `signoff sim signoff/field_ear.toml BENCH --corner tt` runs one
+`make all` builds the DWA for d_cosim (`build/rtl/dwa.vvp`), the gm/ID tables (`build/gmid`)
+and the layout of the first integrator (`build/layout/int1.gds`); `make test` runs pytest on the
+project's own measurement code. `.ci/run` does all of that, installing its apt and pip packages
+first, and then runs `signoff run` on each configuration in `signoff/` side by side:
+`signoff/field_ear.toml` (kind models, every row of the modulator) and `signoff/int1.toml` (kind
+analog, DRC, LVS and extracted settling of the drawn first integrator, with its layout fault).
+`make layout-plot` redraws `doc/int1_layout.png`, and `make crossings` runs the supply,
+temperature and passive crossings of `doc/crossings.rst`, outside CI. `signoff sim signoff/field_ear.toml BENCH --corner tt` runs one
 bench at one corner. Everything not met or not built yet is listed in `signoff/pending`, which
 CI prints.
 
@@ -125,7 +132,7 @@ CI prints.
 | power | supply and reference power over 32 cycles after start-up |
 | ota1_ac | OTA1 gain, phase margin of both loops in both phases |
 | ota1_window | OTA1 output range with gain of at least 40 dB |
-| int1_settle | INT1 settling after a full-scale step, final value against Cs/Cf |
+| int1_settle | INT1 settling after a full-scale step from the product's reset, with the second integrator and the adder as load, final value against Cs/Cf |
 | int1_startup | replica bias and CMFB after a supply ramp |
 | int1_noise | in-band input-referred noise, an estimate from .noise plus kT/C |
 | ota2_ac | OTA2 phase margins in both phases |
