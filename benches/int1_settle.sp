@@ -90,7 +90,7 @@ xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi v
 .save v(x1p) v(x1n) v(inp) v(inn) v(vrefp) v(vrefn) v(xdut.sump) v(xdut.sumn)
 * Breakpoints every 0.1 ns for 200 ns from the step resolve its settling, and the rest of the run
 * takes the simulator's own steps. Against a 0.2 ns step limit throughout, settle_ns moved from
-* 94.38 ns to 93.03 ns at tt (a 0.05 ns grid also reads 93.03 ns) and the run from 800 s to 114 s.
+* 94.38 ns to 93.03 ns at tt (a 0.05 ns grid also reads 93.03 ns) and the run from 908 s to 114 s.
 vgrid grid 0 pulse(0 1 {tstep} 0.1n 0.1n 0 0.2n 1000)
 .tran 0.1n {tstop} 0 2n
 .csparam tstep={tstep}

@@ -122,7 +122,7 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
        each, before the drawn block's checks, the model samples and the faults, would take
        50 to 60 minutes on 8 cores.
      - medium
-     - The settling bench forces its fine time points only around the step (800 s to 114 s a
+     - The settling bench forces its fine time points only around the step (908 s to 114 s a
        run at tt), the two configurations run side by side, and the modulator gets two more jobs than
        cores so that its nine conversion runs can start together. Making the convert transient
        itself cheaper is still open: the XSPICE

@@ -28,46 +28,45 @@ bench that instantiates it simulates its extracted layout. The other blocks are 
 
 ## Results
 
-All figures below are from the schematic (every block as transistors, with junction areas and
-estimated wire loads), made by one CI run, `.ci/run` (`signoff run signoff/field_ear.toml`) of commit
-2693667 in a clean clone on 2026-12-23 (verdict SIGNOFF OPEN: every failed item is on the
-pending list). Nothing is drawn or extracted yet, and the model is not built, so no SNDR figure
-exists yet. A cell gives the worst of the row's runs at that corner where there are several
-(convert: dcin = -0.5, 0 and +0.5 FS; int1_sample_memory: uin = -0.5, 0 and +0.5 FS). Rows marked
-stretch are printed and gate nothing; int1_settle_fine misses its 140 ns at ff_hot.
+The figures below are from the CI run of commit 67a3ba8, `.ci/run` in a clean clone with an
+empty HOME on 2026-12-23 (in /tmp/ciroot2), taken from its run logs. That run did not finish as
+a sign-off: its nine convert runs, all started together beside other runs, reached their
+60-minute limit, so the convert rows failed on a time-out. The limit is now 110 minutes (power
+80, quantizer 20), and the CI of the commit after it is the first to carry figures for the rows
+left empty here. `signoff/int1.toml` ended SIGNOFF PASS in that run.
 
-| Row | Limit | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| convert_tt | <= 1 | 0.2551 (worst of 3) |  |  | %FS |
-| convert | <= 1 | 0.2551 (worst of 3) | 0 (worst of 3) | 0.2551 (worst of 3) | %FS |
-| ota1_gain | >= 40 | 64.51 | 71.91 | 57.21 | dB |
-| ota1_pm_dm | >= 60 | 73.26 | 74.65 | 72.52 | deg |
-| ota1_pm_cm | >= 60 | 127 | 116.1 | 119.7 | deg |
-| int1_settle | <= 140 | 107.6 | 111.1 | 109.8 | ns |
-| int1_settle_fine | <= 140 (stretch) | 129.6 | 137.9 | 142.2 | ns |
-| startup_bias | >= 0.7 <= 1.3 | 0.9944 | 0.9152 | 1.04 |  |
-| startup_cm | <= 50 | 7.765 | 10.34 | 9.357 | mV |
-| int1_noise | <= 15 | 10.44 (temp=85) | 9.995 (temp=85) | 10.98 (temp=85) | uV |
-| comp_offset | <= 8 | 4.293 (sigma of 30 samples) | 4.275 (sigma of 30 samples) | 4.352 (sigma of 30 samples) | mV |
-| power | <= 380 | 188.7 |  |  | uW |
-| ota2_pm_dm | >= 60 | 85 | 85.46 | 79.87 | deg |
-| ota2_pm_cm | >= 60 | 75.66 | 75.36 | 76.34 | deg |
-| ota1_swing | >= 250 | 391.3 | 506.4 | 287.4 | mV |
-| ota1_swing_low_supply | >= 250 |  |  | 255.8 (vdd=1.62) | mV |
-| int1_final | <= 2 | 0.2024 | 0.05421 | 0.3306 | % |
-| int2_sign | >= 0.99 <= 1.01 | 0.9988 | 0.998 | 0.9989 |  |
-| quantizer_gain | >= 0.9 <= 1.1 | 1.028 | 1.049 | 0.9944 |  |
-| quantizer_transitions | <= 0.25 | 0.0803 | 0.1482 | 0.03287 | LSB |
-| comp_decision | <= 4 | 0.5707 | 0.9374 | 0.4068 | ns |
-| clkgen_window | >= 140 | 162.1 | 154.1 | 162.4 | ns |
-| clkgen_gap | >= 2 | 3.655 | 4.923 | 2.583 | ns |
-| int1_sample_memory | <= 20 | 0.1909 (worst of 3) | 0.0239 (worst of 3) | 0.03602 (worst of 3) | uV |
+The view column says what each bench instantiates: extracted where it simulates the drawn
+first integrator's extracted layout (C only), schematic where every block it holds is a
+schematic with junction areas and estimated wire loads. `int1_noise` builds its own circuit from
+the OTA, bias and CMFB, so it stays schematic. The model is not built, so no SNDR figure exists
+yet. Stretch rows are printed and gate nothing.
 
-The convert error of 0.2551 %FS is one step of the mean of 112 codes (2/7 FS / 112). The power
-is that of the analog blocks, the ladder and the clock generator at tt; the DWA runs in d_cosim,
-so the logic power is not in it: the power row as run covers the analog blocks, ladder and
-clock generator only, and the DWA's synthesised cells come with its flow (pending `dwa_route`). int1_noise is an estimate from
-.noise plus kT/C: ngspice has no periodic noise analysis.
+| Row | Limit | tt | ss_cold | ff_hot | Unit | View |
+|---|---|---|---|---|---|---|
+| int1_settle (`signoff/int1.toml`) | <= 140 | 108.5 | 119.6 | 107.9 | ns | extracted |
+| int1_settle_fine (`signoff/int1.toml`) | <= 140 (stretch) | 138.5 | 155.6 | 139.9 | ns | extracted |
+| int1_settle | <= 140 | 108.5 | 119.6 | 107.9 | ns | extracted |
+| int1_final | <= 2 | 0.0147 | 0.0205 | 0.227 | % | extracted |
+| ota1_gain | >= 40 | 64.50 | 71.96 | 57.15 | dB | schematic |
+| ota1_pm_dm | >= 60 | 72.32 | 73.82 | 72.55 | deg | schematic |
+| ota1_pm_cm | >= 60 | 125.7 | 115.1 | 117.6 | deg | schematic |
+| ota1_swing | >= 250 | 390.6 | 506.1 | 286.8 | mV | schematic |
+| ota1_swing_low_supply | >= 250 |  |  | 254.8 (vdd = 1.62) | mV | schematic |
+| int1_noise (estimate, 85 C) | <= 15 | 10.19 | 9.72 | 10.76 | uV | schematic |
+| startup_bias | >= 0.7 <= 1.3 | 1.002 | 0.925 | 1.041 |  | extracted |
+| startup_cm | <= 50 | 1.19 | 3.70 | 0.57 | mV | extracted |
+
+The first six of the ten mismatch samples of `int1_startup` at tt had finished: bias ratio 0.961
+to 1.017, common-mode error 1.6 to 14.5 mV. The earlier crossings run found
+`quantizer_transitions` at 0.2592 LSB with fast devices at 1.62 V, and ten mismatch draws at tt
+gave a mean plus three sigma of 0.2849 LSB (commit 7e8a961, schematic). Both rows stand in
+`signoff/pending` with these figures.
+
+The drawn first integrator covers 75,320 um2 (`int1.area_um2`), with 4.55 pF of extracted wiring
+capacitance. The power row covers the analog blocks, the ladder and the clock generator at tt.
+The DWA runs in d_cosim, so the logic's power is not in it, and the DWA's synthesised cells come
+with its flow (pending `dwa_route`). int1_noise is an estimate from .noise plus kT/C, because
+ngspice has no periodic noise analysis.
 
 ## Blocks
 
@@ -145,20 +144,30 @@ CI prints.
 
 ## CPU time
 
-Measured with `/usr/bin/time` on this machine (8 cores, one thread a ngspice run):
+Measured with `/usr/bin/time` on this machine (8 cores, one thread a ngspice run). The runs of
+this build are about three times as slow as the earlier ones on the same command (one convert
+run alone at ff_hot, dcin = 0: 15.2 min before, 41.5 min now), with the convert deck and its
+circuit unchanged, so earlier and later rows compare only within themselves.
 
 | Run | Wall | CPU |
 |---|---|---|
-| whole `.ci/run` in a clean clone, commit 2693667 (`signoff run` with -j 8) | 35.2 min | 191 min |
-| of it, the spec check (every bench at every corner) | 34.9 min | |
-| whole `.ci/run` in a clean clone, commit 51504a7 | 32.5 min | 190 min |
-| one convert run (128 cycles) alone, ff_hot, dcin = 0, commit 51504a7 design (`signoff sim signoff/field_ear.toml convert --corner ff_hot --at dcin=0.0`) | 15.2 min | 15.1 min |
-| three convert runs at tt in parallel (about 20 CPU minutes each), before the reset of INT1 was added (commit da7c598) | 21.4 min | 60.7 min |
-| six convert runs at ss_cold and ff_hot in parallel, commit da7c598 | 21.7 min | 126 min |
-| two power runs (ss_cold, ff_hot), commit da7c598 | 8.6 min | 16.6 min |
+| whole `.ci/run` in a clean clone, commit 67a3ba8 (modulator -j 10 beside the drawn block -j 2): failed, because the nine convert runs reached their 60 min limit | more than 63 min | |
+| of it, `signoff run signoff/int1.toml -j 2` (DRC, LVS, extraction, three extracted settling runs, the layout fault) | about 14 min | |
+| one convert run alone, ff_hot, dcin = 0, commit 0720b2f (`signoff sim signoff/field_ear.toml convert --corner ff_hot --at dcin=0.0`) | 41.5 min | 41.3 min |
+| convert at tt, dcin = -0.5, 0, +0.5, three at a time beside other runs, commit 7e8a961 as built (`signoff sim signoff/field_ear.toml convert --corner tt --at dcin=D`) | 56.6 to 57.3 min | 53.3 to 54.0 min each |
+| the same with `set xtrtol=7` in the deck, not kept: codes at +-0.5 FS moved by 24 steps | 33.6 to 35.3 min | 28.8 to 30.5 min each |
+| the same with `set xtrtol=2` on the schematic (`--schematic`), not kept: error_pct within one step, but X1 differs by up to 257 mV before the first differing code, for a saving of a fifth | 43.3 to 44.3 min | 41.8 to 42.9 min each |
+| int1_settle at tt, 0.2 ns step limit throughout, beside other runs | 15.1 min | |
+| int1_settle at tt, breakpoints every 0.1 ns for 200 ns from the step, 2 ns limit elsewhere | 1.9 min | 1.9 min |
+| quantizer with 10 mismatch samples and the nominal run at tt, -j 3, commit 7e8a961 (`signoff sim signoff/field_ear.toml quantizer --corner tt --samples 10`) | 24.1 min | 55.1 min |
+| int1_startup with 10 mismatch samples and the nominal run at tt, -j 2, commit 7e8a961 | 18.2 min | 32.8 min |
+| crossings, 11 benches at 4 corners, -j 3, commit 7e8a961 (`make crossings`) | 51.3 min | 141 min |
+| drawn int1: DRC, LVS and the layout fault (`signoff run signoff/int1.toml --only drc,lvs,faults`) | 1.1 min | |
 
-The nine convert runs take most of CI: about 15 to 21 CPU minutes each, so with eight cores the
-spec check is bound by two waves of convert runs.
+A convert run is not yet cheaper. ngspice's XSPICE bridges set trtol to 1 for the whole
+circuit, which doubles the accepted time points against the default of 7 (658 against 301 a
+cycle in an 8-cycle profile), but neither 7 nor 2 kept the transistor run's X1 and codes. The
+nine convert runs take most of CI, and CI starts them in one wave.
 
 ## Documents
 
