@@ -34,7 +34,10 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
 .include $ROOT/cells/quantizer.spice
 .include $ROOT/cells/field_ear.spice
 
-.options method=gear
+* Trapezoidal steps with the KLU solver, and the time-step tolerance of the XSPICE circuit at 2
+* (ngspice sets it to 1 where there are XSPICE devices, against 7 without them): half the CPU of
+* gear at 1, with the same codes and X1 (README, CPU time). reltol, abstol and vntol stay the kit's.
+.options method=trap klu xtrtol=2
 
 .save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .tran 5n {10n+(cycles+1.5)*period}

@@ -20,8 +20,9 @@ xadd inp inn x1p x1n x2p x2n yp yn vcm p1 p1b p2 p2b p2e p2eb vdd vss adder
 xflash yp yn vrefp vrefn lat latb q1 q2 q3 q4 q5 q6 q7 vdd vss quantizer
 
 * DWA LOGIC
-* The bridges switch at half supply and drive full-supply levels, with the
-* logic's own 6 ns inside the co-simulated shell.
+* The bridges switch at half supply and drive full-supply levels. d_cosim's output delay is
+* the logic's slow-corner delay of 6 ns, so the loop sees it at every corner; it is longer
+* than the 5 ns longest time step, so an output never falls before the last accepted point.
 abin [rst_n p1e q7 q6 q5 q4 q3 q2 q1] [drst dclk dq7 dq6 dq5 dq4 dq3 dq2 dq1] dwa_in
 adwa [drst dclk dq7 dq6 dq5 dq4 dq3 dq2 dq1]
 + [dd2 dd1 dd0 ds6 ds5 ds4 ds3 ds2 ds1 ds0] dwa
@@ -32,4 +33,4 @@ about [dd2 dd1 dd0 ds6 ds5 ds4 ds3 ds2 ds1 ds0]
 
 .model dwa_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model dwa_out dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
-.model dwa d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa.vvp"]
+.model dwa d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dwa.vvp"] delay=6n

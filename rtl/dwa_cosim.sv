@@ -1,4 +1,5 @@
-// Co-simulation shell of the DWA with its 6 ns path delay, one input and one output vector.
+// Co-simulation shell of the DWA, one input and one output vector. The outputs follow the
+// register at once: the path delay is d_cosim's own output delay (cells/field_ear.spice).
 `timescale 1ns / 1ps
 
 module dwa_cosim (
@@ -17,7 +18,8 @@ module dwa_cosim (
     .dout  (dout)
   );
 
-  // Slow-corner delay of the synthesised logic, so the loop sees it at every corner
-  assign #6 outputs = {dout, sel};
+  // No delay here: a delay inside the shell puts the output between two SPICE time points,
+  // and d_cosim must then cut back a step that it has already run Icarus past.
+  assign outputs = {dout, sel};
 
 endmodule
