@@ -36,7 +36,8 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
 
 * Trapezoidal steps with the KLU solver, and the time-step tolerance of the XSPICE circuit at 2
 * (ngspice sets it to 1 where there are XSPICE devices, against 7 without them): half the CPU of
-* gear at 1, with the same codes and X1 (README, CPU time). reltol, abstol and vntol stay the kit's.
+* gear at 1, the mean code within one step and X1 within 0.7 mV up to the first code that differs
+* (README, CPU time). reltol, abstol and vntol stay the kit's.
 .options method=trap klu xtrtol=2
 
 .save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

@@ -36,7 +36,7 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
 
 * Trapezoidal steps with the KLU solver, and the time-step tolerance of the XSPICE circuit at 2
 * (ngspice sets it to 1 where there are XSPICE devices, against 7 without them): half the CPU of
-* gear at 1, with the same codes and X1 (README, CPU time). reltol, abstol and vntol stay the kit's.
+* gear at 1, with power within 0.1 % (README, CPU time). reltol, abstol and vntol stay the kit's.
 .options method=trap klu xtrtol=2
 
 .save i(vdd) i(vrefp) i(vrefn) i(vcm) v(refp) v(refn) v(cm)

@@ -130,3 +130,19 @@ The wider OTA was adopted, and the drawing's OTA rows were redrawn to it. On the
 layout ``int1_settle`` reads 108.5, 119.6 and 107.9 ns (0.1 %) and 138.5, 155.6 and 139.9 ns
 (0.01 %) at tt, ss_cold and ff_hot, against 139.4 ns (0.1 %) and 178.5 ns (0.01 %) at ss_cold
 before (``signoff run signoff/int1.toml``). The 0.01 % stretch row still misses at ss_cold.
+
+Time reversal of the co-simulated DWA
+-------------------------------------
+
+A convert run with trapezoidal steps (``.options method=trap klu xtrtol=3``) stopped at ss_cold
+with 45 to 49 errors ``time reversal ... in Icarus Shim VPI`` a run, while tt ran clean. The
+shell delayed the DWA's outputs by 6 ns inside Icarus, so each output fell between two SPICE
+time points. d_cosim then cut the step back to just after the output, and where ngspice rejected
+that shorter step it went back past the time to which Icarus had already run, which Icarus
+cannot undo. d_cosim's own output delay, 1 ns by default, also added to the shell's 6 ns, so the
+loop saw 7 ns of logic delay and not 6.
+
+Fix: the shell passes the register's outputs at once, and d_cosim's ``delay`` carries the 6 ns.
+That is longer than the deck's 5 ns longest step, so an output never needs a step cut back. The
+nine convert runs at tt, ss_cold and ff_hot with trapezoidal steps (``xtrtol=2``) then ran with no
+reversal (``signoff sim signoff/field_ear.toml convert --corner C --at dcin=D``, commit c8f27ae).

@@ -163,11 +163,37 @@ circuit unchanged, so earlier and later rows compare only within themselves.
 | int1_startup with 10 mismatch samples and the nominal run at tt, -j 2, commit 7e8a961 | 18.2 min | 32.8 min |
 | crossings, 11 benches at 4 corners, -j 3, commit 7e8a961 (`make crossings`) | 51.3 min | 141 min |
 | drawn int1: DRC, LVS and the layout fault (`signoff run signoff/int1.toml --only drc,lvs,faults`) | 1.1 min | |
+| convert at tt, dcin = -0.5, 0, +0.5, extracted int1, commit d9cffdb as built (gear, trtol 1), nine runs on 8 cores (`signoff sim signoff/field_ear.toml convert --corner tt --at dcin=D`) | 25.7 to 26.8 min | 24.3 to 25.6 min each |
+| the same with `.options method=trap klu xtrtol=3`, not kept: at -0.5 FS the mean moved by three code steps, and at ss_cold each run stopped on 45 to 49 co-simulation time reversals | 10.2 to 11.1 min | 9.0 to 9.9 min each |
+| the same with `.options method=trap klu xtrtol=2`: error_pct within one code step, X1 within 0.5 mV up to the first differing code | 12.7 to 13.3 min | 11.5 to 12.1 min each |
+| convert at tt, dcin = -0.5, 0, +0.5, commit c8f27ae with gear (before), twelve runs on 8 cores | 36.1 to 37.1 min | 28.5 to 29.5 min each |
+| the same, commit c8f27ae as built (after, trap klu xtrtol=2), beside the runs above | 21.8 to 22.3 min | 14.1 to 14.7 min each |
+| the same after-setting at ss_cold and ff_hot, beside the runs above | 20.8 to 23.0 min | 13.5 to 14.8 min each |
+| power at tt, commit c8f27ae with gear (`signoff sim signoff/field_ear.toml power --corner tt`) | 10.3 min | 10.2 min |
+| the same, commit c8f27ae as built | 4.3 min | 4.3 min |
 
-A convert run is not yet cheaper. ngspice's XSPICE bridges set trtol to 1 for the whole
-circuit, which doubles the accepted time points against the default of 7 (658 against 301 a
-cycle in an 8-cycle profile), but neither 7 nor 2 kept the transistor run's X1 and codes. The
-nine convert runs take most of CI, and CI starts them in one wave.
+A convert run now costs half its earlier CPU. ngspice's XSPICE bridges set trtol to 1 for the
+whole circuit, and gear at trtol 1 took 8822 time points in an 8-cycle profile (6322 accepted,
+2500 rejected) and 151 s, with 80 % of it in device loading and the rest mostly in the Sparse
+solver's factoring. KLU alone cut the factor time by half and left the points as they were;
+trapezoidal steps took 6395 points (86 s), and with xtrtol=2, 4839 points (76 s), each at the
+kit's reltol, abstol and vntol (8-cycle copies of the tt dcin = 0 deck of commit d9cffdb, five
+run side by side, `rusage all`). In an earlier 8-cycle profile, `bypass=1` moved X1 by 282 mV and
+was not kept, and `itl4=40` changed nothing.
+
+Before and after, at tt, with the DWA's delay in d_cosim (commit c8f27ae, gear for before):
+
+| dcin | mean FS, gear | mean FS, trap klu xtrtol=2 | first differing code | X1 before it, largest difference |
+|---|---|---|---|---|
+| -0.5 | -0.50255 | -0.50000 | cycle 12 | 0.05 mV |
+| 0 | 0.00255 | 0.00000 | cycle 6 | 0.002 mV |
+| +0.5 | 0.49745 | 0.50000 | cycle 57 | 0.65 mV |
+
+Each mean moves by one code in 112 cycles (0.255 %FS). X1 is compared 150 ns after each clk
+rising edge, where it holds. X2 differs by up to 48 mV from the first cycle in both directions,
+and so did two gear runs that differ only in the DWA's delay (up to 59 mV): the second
+integrator is not cleared by rst_n and keeps what X1's transient at the first clock edge leaves
+in it, which the loop then works off. Power at tt moved from 217.88 uW to 218.08 uW.
 
 ## Documents
 
