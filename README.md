@@ -28,12 +28,12 @@ bench that instantiates it simulates its extracted layout. The other blocks are 
 
 ## Results
 
-The figures below are from the CI run of commit 67a3ba8, `.ci/run` in a clean clone with an
-empty HOME on 2026-12-23 (in /tmp/ciroot2), taken from its run logs. That run did not finish as
-a sign-off: its nine convert runs, all started together beside other runs, reached their
-60-minute limit, so the convert rows failed on a time-out. The limit is now 110 minutes (power
-80, quantizer 20), and the CI of the commit after it is the first to carry figures for the rows
-left empty here. `signoff/int1.toml` ended SIGNOFF PASS in that run.
+The figures below are from the CI run of commit 11d4bf4, `.ci/run` in a clean clone with an
+empty HOME on 2026-12-24 (in /tmp/ciroot3), taken from its `spec/values.csv` files. It took
+33.3 min wall on 8 cores (257 CPU min), with `signoff/int1.toml` ending SIGNOFF PASS and
+`signoff/field_ear.toml` ending SIGNOFF OPEN on the rows in `signoff/pending`. That clone had no
+`../shared` beside it, so signoff printed its lock check as not applicable there; `signoff run
+CONFIG --only lock` in the working tree passed both configurations' locks.
 
 The view column says what each bench instantiates: extracted where it simulates the drawn
 first integrator's extracted layout (C only), schematic where every block it holds is a
@@ -43,24 +43,40 @@ yet. Stretch rows are printed and gate nothing.
 
 | Row | Limit | tt | ss_cold | ff_hot | Unit | View |
 |---|---|---|---|---|---|---|
+| convert_tt, dcin = -0.5, 0, +0.5 | <= 1 | 0, 0, 0 |  |  | %FS | extracted |
+| convert, dcin = -0.5, 0, +0.5 | <= 1 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0.2551 | %FS | extracted |
+| power | <= 380 | 218.08 |  |  | uW | extracted |
 | int1_settle (`signoff/int1.toml`) | <= 140 | 108.5 | 119.6 | 107.9 | ns | extracted |
 | int1_settle_fine (`signoff/int1.toml`) | <= 140 (stretch) | 138.5 | 155.6 | 139.9 | ns | extracted |
 | int1_settle | <= 140 | 108.5 | 119.6 | 107.9 | ns | extracted |
+| int1_settle_fine | <= 140 (stretch) | 138.5 | 155.6 | 139.9 | ns | extracted |
 | int1_final | <= 2 | 0.0147 | 0.0205 | 0.227 | % | extracted |
+| int1_sample_memory, uin = -0.5, 0, +0.5 | <= 20 | 0.136, 0.119, 0.134 | 0.257, 0.431, 0.152 | 0.154, 0.138, 0.154 | uV | extracted |
+| startup_bias | >= 0.7 <= 1.3 | 1.002 | 0.925 | 1.041 |  | extracted |
+| startup_cm | <= 50 | 1.19 | 3.70 | 0.57 | mV | extracted |
+| startup_bias_mismatch, 10 samples, each | >= 0.7 <= 1.3 | 0.961 to 1.065 |  |  |  | extracted |
+| startup_cm_mismatch, 10 samples, each | <= 50 | 1.63 to 29.9 |  |  | mV | extracted |
 | ota1_gain | >= 40 | 64.50 | 71.96 | 57.15 | dB | schematic |
 | ota1_pm_dm | >= 60 | 72.32 | 73.82 | 72.55 | deg | schematic |
 | ota1_pm_cm | >= 60 | 125.7 | 115.1 | 117.6 | deg | schematic |
 | ota1_swing | >= 250 | 390.6 | 506.1 | 286.8 | mV | schematic |
 | ota1_swing_low_supply | >= 250 |  |  | 254.8 (vdd = 1.62) | mV | schematic |
 | int1_noise (estimate, 85 C) | <= 15 | 10.19 | 9.72 | 10.76 | uV | schematic |
-| startup_bias | >= 0.7 <= 1.3 | 1.002 | 0.925 | 1.041 |  | extracted |
-| startup_cm | <= 50 | 1.19 | 3.70 | 0.57 | mV | extracted |
+| ota2_pm_dm | >= 60 | 85.00 | 85.46 | 79.87 | deg | schematic |
+| ota2_pm_cm | >= 60 | 75.66 | 75.36 | 76.34 | deg | schematic |
+| int2_sign | >= 0.99 <= 1.01 | 0.9988 | 0.9980 | 0.9989 |  | schematic |
+| comp_offset (sigma of 30) | <= 8 | 4.29 | 4.28 | 4.35 | mV | schematic |
+| comp_decision | <= 4 | 0.571 | 0.937 | 0.407 | ns | schematic |
+| quantizer_gain | >= 0.9 <= 1.1 | 1.028 | 1.049 | 0.994 |  | schematic |
+| quantizer_transitions | <= 0.25 | 0.080 | 0.148 | 0.033 | LSB | schematic |
+| quantizer_transitions_low_supply (pending) | <= 0.25 |  |  | 0.2592 (vdd = 1.62) | LSB | schematic |
+| quantizer_transitions_mismatch, mean -/+ 3 sigma of 10 (pending) | <= 0.25 | 0.053 to 0.285 |  |  | LSB | schematic |
+| quantizer_gain_mismatch, mean -/+ 3 sigma of 10 | >= 0.9 <= 1.1 | 0.997 to 1.072 |  |  |  | schematic |
+| clkgen_window | >= 140 | 162.1 | 154.1 | 162.4 | ns | schematic |
+| clkgen_gap | >= 2 | 3.66 | 4.92 | 2.58 | ns | schematic |
 
-The first six of the ten mismatch samples of `int1_startup` at tt had finished: bias ratio 0.961
-to 1.017, common-mode error 1.6 to 14.5 mV. The earlier crossings run found
-`quantizer_transitions` at 0.2592 LSB with fast devices at 1.62 V, and ten mismatch draws at tt
-gave a mean plus three sigma of 0.2849 LSB (commit 7e8a961, schematic). Both rows stand in
-`signoff/pending` with these figures.
+The two quantizer rows that miss stand in `signoff/pending` with these figures. The crossings
+run (`doc/crossings.rst`, commit 7e8a961) is older than the drawn first integrator.
 
 The drawn first integrator covers 75,320 um2 (`int1.area_um2`), with 4.55 pF of extracted wiring
 capacitance. The power row covers the analog blocks, the ladder and the clock generator at tt.
@@ -171,6 +187,7 @@ circuit unchanged, so earlier and later rows compare only within themselves.
 | the same after-setting at ss_cold and ff_hot, beside the runs above | 20.8 to 23.0 min | 13.5 to 14.8 min each |
 | power at tt, commit c8f27ae with gear (`signoff sim signoff/field_ear.toml power --corner tt`) | 10.3 min | 10.2 min |
 | the same, commit c8f27ae as built | 4.3 min | 4.3 min |
+| whole `.ci/run` in a clean clone with an empty HOME, commit 11d4bf4 (modulator -j 12 beside the drawn block -j 2): passed | 33.3 min | 257 min |
 
 A convert run now costs half its earlier CPU. ngspice's XSPICE bridges set trtol to 1 for the
 whole circuit, and gear at trtol 1 took 8822 time points in an 8-cycle profile (6322 accepted,
