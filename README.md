@@ -33,7 +33,9 @@ empty HOME on 2026-12-24 (in /tmp/ciroot3), taken from its `spec/values.csv` fil
 33.3 min wall on 8 cores (257 CPU min), with `signoff/int1.toml` ending SIGNOFF PASS and
 `signoff/field_ear.toml` ending SIGNOFF OPEN on the rows in `signoff/pending`. That clone had no
 `../shared` beside it, so signoff printed its lock check as not applicable there; `signoff run
-CONFIG --only lock` in the working tree passed both configurations' locks.
+CONFIG --only lock` in the working tree passed both configurations' locks. The CI run of commit
+ab0c6d9 (clone in /work/ci_final, beside `../shared`, empty HOME) gave the same value on every
+row, compared its locks (PASS), and took 28.4 min wall (218 CPU min).
 
 The view column says what each bench instantiates: extracted where it simulates the drawn
 first integrator's extracted layout (C only), schematic where every block it holds is a
@@ -188,6 +190,7 @@ circuit unchanged, so earlier and later rows compare only within themselves.
 | power at tt, commit c8f27ae with gear (`signoff sim signoff/field_ear.toml power --corner tt`) | 10.3 min | 10.2 min |
 | the same, commit c8f27ae as built | 4.3 min | 4.3 min |
 | whole `.ci/run` in a clean clone with an empty HOME, commit 11d4bf4 (modulator -j 12 beside the drawn block -j 2): passed | 33.3 min | 257 min |
+| the same, commit ab0c6d9, clone beside `../shared`: passed | 28.4 min | 218 min |
 
 A convert run now costs half its earlier CPU. ngspice's XSPICE bridges set trtol to 1 for the
 whole circuit, and gear at trtol 1 took 8822 time points in an 8-cycle profile (6322 accepted,
