@@ -137,10 +137,11 @@ Time reversal of the co-simulated DWA
 A convert run with trapezoidal steps (``.options method=trap klu xtrtol=3``) stopped at ss_cold
 with 45 to 49 errors ``time reversal ... in Icarus Shim VPI`` a run, while tt ran clean. The
 shell delayed the DWA's outputs by 6 ns inside Icarus, so each output fell between two SPICE
-time points. d_cosim then cut the step back to just after the output, and where ngspice rejected
-that shorter step it went back past the time to which Icarus had already run, which Icarus
-cannot undo. d_cosim's own output delay, 1 ns by default, also added to the shell's 6 ns, so the
-loop saw 7 ns of logic delay and not 6.
+time points. As d_cosim's source reads, it then cuts the step back to just after the output, and
+where ngspice rejects that shorter step it goes back past the time to which Icarus has already
+run, which Icarus cannot undo; the log's 'XSPICE time is behind vtime' lines show that case.
+d_cosim's own output delay, 1 ns by default, also added to the shell's 6 ns, so the loop saw 7
+ns of logic delay and not 6.
 
 Fix: the shell passes the register's outputs at once, and d_cosim's ``delay`` carries the 6 ns.
 That is longer than the deck's 5 ns longest step, so an output never needs a step cut back. The
