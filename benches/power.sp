@@ -35,8 +35,8 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
 .include $ROOT/cells/field_ear.spice
 
 * Trapezoidal steps with the KLU solver, and the time-step tolerance of the XSPICE circuit at 2
-* (ngspice sets it to 1 where there are XSPICE devices, against 7 without them): half the CPU of
-* gear at 1, with power within 0.1 % (README, CPU time). reltol, abstol and vntol stay the kit's.
+* (ngspice sets it to 1 where there are XSPICE devices, against 7 without them): 42 % of the CPU
+* of gear at 1, with power within 0.1 % (README, CPU time). reltol, abstol and vntol stay the kit's.
 .options method=trap klu xtrtol=2
 
 .save i(vdd) i(vrefp) i(vrefn) i(vcm) v(refp) v(refn) v(cm)

@@ -20,9 +20,11 @@ xadd inp inn x1p x1n x2p x2n yp yn vcm p1 p1b p2 p2b p2e p2eb vdd vss adder
 xflash yp yn vrefp vrefn lat latb q1 q2 q3 q4 q5 q6 q7 vdd vss quantizer
 
 * DWA LOGIC
-* The bridges switch at half supply and drive full-supply levels. d_cosim's output delay is
-* the logic's slow-corner delay of 6 ns, so the loop sees it at every corner; it is longer
-* than the 5 ns longest time step, so an output never falls before the last accepted point.
+* The bridges switch at half supply and drive full-supply levels. d_cosim's output delay of
+* 6 ns is the logic's allowance in the clock budget (benches/clkgen.sp), an estimate until the
+* DWA's routed slow-corner delay is known, and the loop sees it at every corner. It is longer
+* than the 5 ns longest time step of the decks that hold this cell, so an output never falls
+* before the last accepted point.
 abin [rst_n p1e q7 q6 q5 q4 q3 q2 q1] [drst dclk dq7 dq6 dq5 dq4 dq3 dq2 dq1] dwa_in
 adwa [drst dclk dq7 dq6 dq5 dq4 dq3 dq2 dq1]
 + [dd2 dd1 dd0 ds6 ds5 ds4 ds3 ds2 ds1 ds0] dwa

@@ -181,10 +181,10 @@ circuit unchanged, so earlier and later rows compare only within themselves.
 | int1_startup with 10 mismatch samples and the nominal run at tt, -j 2, commit 7e8a961 | 18.2 min | 32.8 min |
 | crossings, 11 benches at 4 corners, -j 3, commit 7e8a961 (`make crossings`) | 51.3 min | 141 min |
 | drawn int1: DRC, LVS and the layout fault (`signoff run signoff/int1.toml --only drc,lvs,faults`) | 1.1 min | |
-| convert at tt, dcin = -0.5, 0, +0.5, extracted int1, commit d9cffdb as built (gear, trtol 1), nine runs on 8 cores (`signoff sim signoff/field_ear.toml convert --corner tt --at dcin=D`) | 25.7 to 26.8 min | 24.3 to 25.6 min each |
+| convert at tt, dcin = -0.5, 0, +0.5, extracted int1, commit d9cffdb as built (gear, trtol 1), eight or nine runs at a time on 8 cores (`signoff sim signoff/field_ear.toml convert --corner tt --at dcin=D`) | 25.7 to 26.8 min | 24.3 to 25.6 min each |
 | the same with `.options method=trap klu xtrtol=3`, not kept: at -0.5 FS the mean moved by three code steps, and at ss_cold each run stopped on 45 to 49 co-simulation time reversals | 10.2 to 11.1 min | 9.0 to 9.9 min each |
 | the same with `.options method=trap klu xtrtol=2`: error_pct within one code step, X1 within 0.5 mV up to the first differing code | 12.7 to 13.3 min | 11.5 to 12.1 min each |
-| convert at tt, dcin = -0.5, 0, +0.5, commit c8f27ae with gear (before), twelve runs on 8 cores | 36.1 to 37.1 min | 28.5 to 29.5 min each |
+| convert at tt, dcin = -0.5, 0, +0.5, commit c8f27ae with gear (before), twelve or thirteen runs at a time on 8 cores, three to five in its last 15 min | 36.1 to 37.1 min | 28.5 to 29.5 min each |
 | the same, commit c8f27ae as built (after, trap klu xtrtol=2), beside the runs above | 21.8 to 22.3 min | 14.1 to 14.7 min each |
 | the same after-setting at ss_cold and ff_hot, beside the runs above | 20.8 to 23.0 min | 13.5 to 14.8 min each |
 | power at tt, commit c8f27ae with gear (`signoff sim signoff/field_ear.toml power --corner tt`) | 10.3 min | 10.2 min |
@@ -194,8 +194,8 @@ circuit unchanged, so earlier and later rows compare only within themselves.
 
 A convert run now costs half its earlier CPU. ngspice's XSPICE bridges set trtol to 1 for the
 whole circuit, and gear at trtol 1 took 8822 time points in an 8-cycle profile (6322 accepted,
-2500 rejected) and 151 s, with 80 % of it in device loading and the rest mostly in the Sparse
-solver's factoring. KLU alone cut the factor time by half and left the points as they were;
+2500 rejected) and 151 s, of which 97 s went to device loading and 28 s to the Sparse
+solver's factoring. KLU alone cut the factor time to 12 s and left the points as they were;
 trapezoidal steps took 6395 points (86 s), and with xtrtol=2, 4839 points (76 s), each at the
 kit's reltol, abstol and vntol (8-cycle copies of the tt dcin = 0 deck of commit d9cffdb, five
 run side by side, `rusage all`). In an earlier 8-cycle profile, `bypass=1` moved X1 by 282 mV and
