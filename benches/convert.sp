@@ -40,7 +40,7 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
 * (README, CPU time). reltol, abstol and vntol stay the kit's.
 .options method=trap klu xtrtol=2
 
-.save v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(dout2) v(dout1) v(dout0) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 .tran 5n {10n+(cycles+1.5)*period}
 
 * CODES
@@ -49,9 +49,9 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(dout2) v(dout1) v(dout0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+linearize v(dout2) v(dout1) v(dout0) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 wrdata codes.txt v(dout2) v(dout1) v(dout0)
-wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+wrdata states.txt v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
 .endc
 
 .end

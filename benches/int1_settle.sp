@@ -118,6 +118,10 @@ let settle_fine_ns = (vecmax(time*after*outside_fine) - tstep)*1e9
 let final_error_pct = 100*abs(step/(usampled + vref_actual/7) - 1)
 let step_v = step
 print settle_ns settle_fine_ns final_error_pct step_v
+
+* waveform for the datasheet's plot
+set wr_singlescale
+wrdata settle.txt vd
 .endc
 
 .end

@@ -28,18 +28,21 @@ rck ck clk 50
 vrst rst 0 pwl(0 0 {period} 0 {period+1n} {vdd})
 rrst rst rst_n 50
 
-xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
+* The logic's supply pin, through an ammeter from the same supply
+vlogic vdd vddl 0
+xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vddl vss field_ear_gates
 
 .include $ROOT/cells/int2.spice
 .include $ROOT/cells/quantizer.spice
 .include $ROOT/cells/field_ear.spice
+.include $ROOT/cells/field_ear_gates.spice
+.include $ROOT/build/rtl/sc_hd.spice
+.include $ROOT/build/rtl/dwa_cells.spice
 
-* Trapezoidal steps with the KLU solver, and the time-step tolerance of the XSPICE circuit at 2
-* (ngspice sets it to 1 where there are XSPICE devices, against 7 without them): 42 % of the CPU
-* of gear at 1, with power within 0.1 % (README, CPU time). reltol, abstol and vntol stay the kit's.
-.options method=trap klu xtrtol=2
+* Trapezoidal steps with the KLU solver. reltol, abstol and vntol stay the kit's.
+.options method=trap klu
 
-.save i(vdd) i(vrefp) i(vrefn) i(vcm) v(refp) v(refn) v(cm)
+.save i(vdd) i(vlogic) i(vrefp) i(vrefn) i(vcm) v(refp) v(refn) v(cm)
 .tran 5n {stop}
 
 * AVERAGE OVER 32 CYCLES
@@ -49,6 +52,9 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
 .meas tran pvrefp avg par('-v(refp)*i(vrefp)') from={start} to={stop}
 .meas tran pvrefn avg par('-v(refn)*i(vrefn)') from={start} to={stop}
 .meas tran pvcm avg par('-v(cm)*i(vcm)') from={start} to={stop}
+.meas tran plogic avg par('v(vdd)*i(vlogic)') from={start} to={stop}
+.meas tran logic_uw param='plogic*1e6'
+.meas tran references_uw param='(max(pvrefp,0)+max(pvrefn,0)+max(pvcm,0))*1e6'
 .meas tran total_uw param='(max(pvdd,0)+max(pvrefp,0)+max(pvrefn,0)+max(pvcm,0))*1e6'
 
 .end

@@ -1,4 +1,4 @@
-.subckt field_ear inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss
+.subckt field_ear_core inp inn vrefp vrefn vcm ibias clk rst_n p1e q1 q2 q3 q4 q5 q6 q7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 vdd vss
 
 * CLOCK PHASES
 xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb lat latb vdd vss clkgen
@@ -18,6 +18,14 @@ xint2 x1p x1n x2p x2n iota2 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss int2
 * QUANTIZER
 xadd inp inn x1p x1n x2p x2n yp yn vcm p1 p1b p2 p2b p2e p2eb vdd vss adder
 xflash yp yn vrefp vrefn lat latb q1 q2 q3 q4 q5 q6 q7 vdd vss quantizer
+
+.ends field_ear_core
+
+.subckt field_ear inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss
+
+* ANALOG CORE
+xcore inp inn vrefp vrefn vcm ibias clk rst_n p1e q1 q2 q3 q4 q5 q6 q7
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 vdd vss field_ear_core
 
 * DWA LOGIC
 * The bridges switch at half supply and drive full-supply levels. d_cosim's output delay of

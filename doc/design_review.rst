@@ -39,8 +39,10 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - The agreement row compares a model and transistors that sit on a limit cycle at
        +0.5 FS, where X1 rms moves 12 to 42 % for a 1 mV threshold shift.
      - high
-     - Open. The agree bench is not built. See S3 for the rule it must follow.
-     - ``agree`` (pending).
+     - The ``agree`` command replays the transistor run's own input and codes through the
+       model's integrators from the transistor state of cycle 16, with noise off, and compares
+       X1 rms over cycles 17 to 128. The free-running X1 rms is printed as a diagnostic only.
+     - ``agree`` at tt, ss_cold and ff_hot, locked row ``model_agree``; see S3 and T2.
    * - R4
      - Adder plates reset to VCM while X1 rests near VCMI, so the comparator signal pair
        sits 70 to 110 mV below the ladder and every threshold scales by 1.2 to 1.6.
@@ -76,7 +78,8 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - A 1 kHz tone falls between FFT bins of a 2^16 record.
      - medium
      - 3 x 2^15 points, tone on bin 32.
-     - ``spectrum`` (pending, the model is not built).
+     - ``spectrum`` on a synthetic 1 kHz sine of known SNR, locked row ``spectrum``, and
+       ``tests/test_spectrum.py``.
    * - S1
      - Input sampling in p1 is measured by no bench. At ss_cold p1 lasts about 113 ns,
        and unit plates that arrive from vrefp and from vrefn through different switch
@@ -85,8 +88,8 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - ``int1_sample`` drives two copies of INT1 through the real source and switches and
        the clock generator, with the same k fed back from opposite ends of the array, and
        compares the sample of units 0 and 6. The difference stays below 1 uV (figures in
-       the README), so no circuit change was needed. The error against the source is printed
-       as ``track_uv`` for the model, which is not built yet.
+       the README), so no circuit change was needed. The model takes the p1 sample's gain
+       against the source from its own run of the first integrator at +0.5 FS.
      - ``int1_sample`` rows ``int1_sample_memory`` at -0.5, 0 and +0.5 FS, every corner.
    * - S2
      - OTA phase margin judged only in the integration phase. In the hold phase the
@@ -101,12 +104,15 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
        model. With the X2 weight at 0.5 the in-band noise rises 6 dB while the replayed
        X1 still agrees.
      - high
-     - Open, the model is not built. The agree command must start the model from the
-       transistor state at cycle 16, let it choose its own codes, and judge that X1 rms,
-       with the replay kept as a diagnostic. Because R3 showed that a free-running X1 on
-       the +0.5 FS limit cycle moves by 12 to 42 % for small threshold shifts, the model
-       must take the measured transitions and offsets of the same corner.
-     - ``agree`` (pending), with a planted X2 weight error in the transistor deck.
+     - The ``agree`` command predicts each cycle's code from that cycle's transistor U, X1
+       and X2 through the model's adder weights and flash transitions, measured at the same
+       corner, and counts the cycles where the prediction differs while Y lies more than
+       LSB/8 from a transition. An X2 weight of 0.5 moves Y by up to 0.25 LSB, which that
+       count sees and the replay does not. The free-running X1 rms is printed but not judged
+       (T2). The planted X2 weight error is aimed at ``model_sndr`` instead, because the model
+       measures the adder it is given and would agree with a faulty one.
+     - Project row ``agree_code_misses`` (at most 0) at every corner; the ``[[fault]]``
+       ``adder_x2_half_on_vcm`` against ``model_sndr``.
    * - S4
      - The noise budget counts OTA1's output noise, (2/3) kT/(beta CL), as input noise, and
        a continuous-time .noise run divided by Cs/Cf does the same. Both count the OTA's
@@ -124,10 +130,10 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - medium
      - The settling bench forces its fine time points only around the step (908 s to 114 s a
        run at tt), the two configurations run side by side, and the modulator gets two more jobs than
-       cores so that its nine conversion runs can start together. Making the convert transient
-       itself cheaper is still open: the XSPICE
-       bridges force trtol to 1 for the whole circuit, and trtol at 7 cut the CPU time to 55 %
-       but moved the code at +-0.5 FS by 24 steps.
+       cores so that its nine conversion runs can start together. The convert and agree decks run
+       trapezoidal steps with KLU and the XSPICE time-step tolerance at 2, half the CPU of gear
+       at 1 with the mean code within one step. The DWA's gate netlist for ``power`` comes from
+       Yosys alone at make time, and the model's block runs are kept under 3 CPU minutes.
      - The README's CPU table, from a timed ``.ci/run``.
    * - T4
      - A layout fault aimed at extracted settling is not caught: a p2e switch at half width
@@ -144,6 +150,35 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - medium
      - Each figure is labelled by what its bench instantiates.
      - The view column of the README's results table.
+   * - T1
+     - Mismatch never reaches the model. With nominal device models every DAC unit comes
+       out equal, the model gives the same SNDR with and without DWA, and ``model_dwa``
+       reads 0 dB.
+     - high
+     - ``model_sndr``, its stretch row and ``model_dwa`` take three mismatch samples at every
+       corner. Each ``model`` run simulates its own draw of the first integrator's units,
+       the flash, the adder and the second integrator, and the model takes those values, not
+       a sigma.
+     - ``model`` bench, three samples at each corner; it prints every unit's weight and the
+       draw's transitions.
+   * - T2
+     - A free-running agreement decides by chance. On the +0.5 FS limit cycle X1 rms moves
+       by 34 % for a 1e-4 FS input shift, so a correct model passes or fails a 10 % row by
+       chance.
+     - high
+     - ``model_agree`` is judged on the replay; the wrong loop that the replay cannot see is
+       caught by the one-step code prediction (S3).
+     - ``agree`` rows ``model_agree`` and ``agree_code_misses``; the free-running figure is
+       printed as ``free_error_pct``.
+   * - T6
+     - DWA gain at the kit's real MIM mismatch. The MIM sigma is 0.029 % for a 0.55 pF unit,
+       and with 11 uV of noise one seed in eight gave a DWA gain under 1 dB, so a row held
+       on every sample would fail by chance.
+     - medium
+     - ``model_dwa`` is judged on the mean of its three samples. ``model_sndr`` still holds on
+       every sample. The drawn array adds its own systematic unit errors, which the extracted
+       netlist carries into the model.
+     - ``model`` bench, three samples at each corner, locked row ``model_dwa``.
    * - L1
      - Dummies that LVS would see. 26 dummy MIMs, and end dummy fingers sharing diffusion with
        the input pair's drains, would be devices that the schematic lacks, and a finger

@@ -147,3 +147,23 @@ Fix: the shell passes the register's outputs at once, and d_cosim's ``delay`` ca
 That is longer than the deck's 5 ns longest step, so an output never needs a step cut back. The
 nine convert runs at tt, ss_cold and ff_hot with trapezoidal steps (``xtrtol=2``) then ran with no
 reversal (``signoff sim signoff/field_ear.toml convert --corner C --at dcin=D``, commit c8f27ae).
+
+Unit fit that could not tell leak from offset
+---------------------------------------------
+
+The model bench's first integrator run first alternated each four-unit window with its
+complement, so X1 moved between two levels only. The fit of X1[n+1] = leak X1[n] + offset minus
+the units' sum then had three unknowns that two levels cannot separate: at ss_cold in the second
+mismatch draw it returned a leak of 0.939 and Cs/Cf of 0.969, and the model read 85.92 dB
+against 86 (``signoff sim signoff/field_ear.toml model --corner ss_cold,ff_hot``, the other five
+runs 89.4 to 90.7 dB). Windows now go in pairs and complements in pairs, so X1 visits 0, -1/7
+and -2/7 FS, and ``tests/test_blocks.py`` checks that the fit recovers a known leak, offset and
+set of units.
+
+DWA popcount from full-adder cells
+----------------------------------
+
+With the flow's stock adder mapping, synthesis built the thermometer count from a chain of
+full-adder cells, and the routed DWA missed setup by 2.04 ns at the slow corner (7.84 ns from
+therm to sel with the 5 % derate, against 6 ns). The flow now leaves the adders to ABC
+(``ADDER_MAP_FILE`` empty in ``flow/dwa/config.mk``), which gives +0.42 ns.

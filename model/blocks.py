@@ -1,0 +1,368 @@
+"""Short block simulations that give the loop model its parameters at one corner and draw."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model.loop import FULL_SCALE, UNITS
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# RUNNING NGSPICE
+class Simulator:
+    """Writes decks into one folder and runs ngspice on one thread, with the sign-off header
+    (models, corner, seed) and netlist (the cells as this configuration simulates them)."""
+
+    def __init__(self, folder, header, netlist, fclk, vdd):
+        self.period = 1 / fclk
+        self.vdd = vdd
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path}: missing")
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        self.defined = {match.lower() for match in re.findall(
+            r"^\s*\.subckt\s+(\S+)", self.netlist.read_text(), flags=re.M | re.I)}
+        self.seconds = {}
+
+    def includes(self, *parents):
+        """Include lines for parent files and for any leaf that the netlist does not define."""
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        for name in ("ota1", "ota1_bias", "ota1_cmfb", "dacdrv"):
+            if name in parents and name not in self.defined:
+                lines.append(f".include {ROOT / 'cells' / (name + '.spice')}")
+        for name in ("int2", "quantizer"):
+            if name in parents:
+                lines.append(f".include {ROOT / 'cells' / (name + '.spice')}")
+        return "\n".join(lines)
+
+    def run(self, name, deck, expected):
+        """Run one deck and return the named figures that it prints; every one must be there."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck.replace("$ROOT", str(ROOT)))
+        log = self.folder / f"{name}.log"
+        start = os.times()
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        end = os.times()
+        self.seconds[name] = (end.children_user + end.children_system
+                              - start.children_user - start.children_system)
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+        for line in (result.stdout + result.stderr).splitlines():
+            if ((re.search(r"\berror\b", line, flags=re.I) and "errors" not in line.lower())
+                    or "mismatched XSPICE" in line):
+                raise SimulationError(f"{name}: ngspice reported '{line.strip()}' (see {log})")
+        figures = {}
+        for line in result.stdout.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+        missing = [key for key in expected if key not in figures]
+        if missing:
+            raise SimulationError(f"{name}: no value for {', '.join(missing)} (see {log})")
+        return figures
+
+
+SUPPLIES = """
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrefp refp 0 {vcm+vref/2}
+vrefn refn 0 {vcm-vref/2}
+vcm cmsource 0 {vcm}
+rrefp refp vrefp 10
+rrefn refn vrefn 10
+rcm cmsource vcm 10
+"""
+
+
+def clock(freeze=None):
+    """The bench clock through 50 Ohm into the phase generator, held low from freeze on."""
+    if freeze is None:
+        source = "vck ck 0 pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})"
+    else:
+        source = ("vcku cku 0 pulse(0 1 10n 1n 1n {period/2-1n} {period})\n"
+                  f"bck ck 0 v={{vdd*(time < {freeze} ? v(cku) : 0)}}")
+    return (source + "\nrck ck clk 50\n"
+            "xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb lat latb vdd vss clkgen\n")
+
+
+def rising(cycle):
+    """Time of the bench clock's rising edge of a cycle, counted from 0."""
+    return f"(10n+{cycle}*period)"
+
+
+def reading(cycle):
+    """Time in p1 of a cycle, 5 ns before the clock falls, when X1 is held and the flash decides."""
+    return f"(10n+{cycle}*period+period/2-5n)"
+
+
+# DAC UNITS, LEAK AND SETTLING OF THE FIRST INTEGRATOR
+SETTLE_CYCLES = 6
+FIRST_MEASURED = 2 + SETTLE_CYCLES
+STEP_CYCLE = FIRST_MEASURED + 2 * UNITS
+
+
+def unit_patterns():
+    """Select patterns of the whole run, one a cycle: two reset cycles, balanced settling
+    cycles, then each window of four units and its complement, then a step of 3/7 FS.
+    Windows go in pairs and complements in pairs, so that X1 visits three levels (0, -1/7
+    and -2/7 FS) and its leak is told apart from the offset and the scale of the units."""
+    base = [j < 4 for j in range(UNITS)]
+    patterns = [base, base]
+    for cycle in range(SETTLE_CYCLES):
+        patterns.append(base if cycle % 2 == 0 else [not high for high in base])
+    windows = [[(j - k) % UNITS < 4 for j in range(UNITS)] for k in range(UNITS)]
+    for k in (0, 2, 4):
+        patterns += [windows[k], windows[k + 1],
+                     [not high for high in windows[k]], [not high for high in windows[k + 1]]]
+    patterns += [windows[6], [not high for high in windows[6]]]
+    patterns.append([j < 2 for j in range(UNITS)])
+    return patterns
+
+
+def dac_deck(simulator):
+    patterns = unit_patterns()
+    freeze = f"({rising(STEP_CYCLE)}+period/2+5n)"
+    stop = f"({freeze}+1.5u)"
+    lines = ["* first integrator unit weights, leak and settling", simulator.includes("int2"),
+             ".param period={1/fclk}", SUPPLIES, "ibias ibias 0 2u",
+             "vin in 0 {vcm}", "rinp in inp 500", "rinn in inn 500", clock(freeze)]
+
+    # Selects, set in p1 ahead of each p2
+    for j in range(UNITS):
+        points = ["0", "{vdd}" if patterns[0][j] else "0"]
+        for cycle in range(1, len(patterns)):
+            if patterns[cycle][j] != patterns[cycle - 1][j]:
+                time = f"{rising(cycle)}+40n"
+                old, new = ("{vdd}", "0") if patterns[cycle - 1][j] else ("0", "{vdd}")
+                points += [f"{{{time}}}", old, f"{{{time}+1n}}", new]
+        lines.append(f"vs{j} s{j} 0 pwl({' '.join(points)})")
+        lines.append(f"rs{j} s{j} sel{j} 50")
+
+    lines += [
+        "vrst rsts 0 pwl(0 {vdd} {2*period} {vdd} {2*period+1n} 0)",
+        "vrstb rstbs 0 pwl(0 0 {2*period} 0 {2*period+1n} {vdd})",
+        "rrst rsts rst 50", "rrstb rstbs rstb 50",
+        "xint2 x1p x1n x2p x2n iota2 vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss int2",
+        "xadd vcm vcm x1p x1n x2p x2n yp yn vcm p1 p1b p2 p2b p2e p2eb vdd vss adder",
+        "cyp yp 0 0.14p", "cyn yn 0 0.14p",
+        "xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi vcmo "
+        "iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss int1",
+        ".options method=trap klu",
+        ".save v(x1p) v(x1n) v(p2e)",
+        f".tran 5n {{{stop}}}",
+        f".csparam tedge={{{rising(STEP_CYCLE)}}}",
+        ".csparam period={1/fclk}",
+        f".csparam tstop={{{stop}}}",
+        ".control",
+        "run",
+        "let x1 = v(x1p) - v(x1n)",
+    ]
+    period = simulator.period
+    for cycle in range(FIRST_MEASURED, STEP_CYCLE + 1):
+        lines.append(f"meas tran r{cycle} find x1 at={10e-9 + (cycle + 0.5) * period - 5e-9:.6e}")
+    lines += [
+        "let from = tedge",
+        "let to = tedge + period/2",
+        f"meas tran edge when v(p2e)={simulator.vdd / 2} fall=1 from=$&from to=$&to",
+        "let tsample = edge + period",
+        "meas tran sampled find x1 at=$&tsample",
+        "let tlast = tstop - 100n",
+        "meas tran final avg x1 from=$&tlast to=$&tstop",
+        "print " + " ".join(f"r{cycle}" for cycle in range(FIRST_MEASURED, STEP_CYCLE + 1)),
+        "print edge sampled final",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def fit_units(readings, patterns):
+    """Least-squares fit of X1[n+1] = leak X1[n] + offset - sum_j w_j d_j over the measured
+    cycles, X1 in FS and d_j = +1 or -1; returns the weights, the leak and the rms residual."""
+    rows, targets = [], []
+    for cycle in range(FIRST_MEASURED, STEP_CYCLE):
+        d = [1.0 if high else -1.0 for high in patterns[cycle]]
+        rows.append([readings[cycle], 1.0] + [-value for value in d])
+        targets.append(readings[cycle + 1])
+    matrix, targets = np.array(rows), np.array(targets)
+    solution, *_ = np.linalg.lstsq(matrix, targets, rcond=None)
+    residual = targets - matrix @ solution
+    return solution[2:], solution[0], solution[1], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def measure_units(simulator):
+    patterns = unit_patterns()
+    names = [f"r{cycle}" for cycle in range(FIRST_MEASURED, STEP_CYCLE + 1)]
+    figures = simulator.run("dac", dac_deck(simulator), names + ["edge", "sampled", "final"])
+    readings = {cycle: figures[f"r{cycle}"] / FULL_SCALE
+                for cycle in range(FIRST_MEASURED, STEP_CYCLE + 1)}
+    weights, leak, offset, misfit = fit_units(readings, patterns)
+    start = figures[f"r{STEP_CYCLE}"]
+    residue = (figures["final"] - figures["sampled"]) / (figures["final"] - start)
+    return {
+        "unit_weights": tuple(float(weight) / (1 - residue) for weight in weights),
+        "leak": float(leak),
+        "offset": float(offset),
+        "misfit": misfit,
+        "residue": float(residue),
+        "step_v": figures["final"] - start,
+    }
+
+
+# P1 SAMPLE OF THE INPUT
+TRACK_INPUT = 0.5      # FS
+
+
+def sample_deck(simulator):
+    period = simulator.period
+    lines = ["* first integrator sample of the input in p1", simulator.includes(),
+             ".param period={1/fclk}", SUPPLIES, "ibias ibias 0 2u",
+             f"vinp sourcep 0 {{vcm+{TRACK_INPUT}*vref/2}}",
+             f"vinn sourcen 0 {{vcm-{TRACK_INPUT}*vref/2}}",
+             "rinp sourcep inp 500", "rinn sourcen inn 500", clock()]
+    for j in range(UNITS):
+        lines.append(f"vs{j} sel{j} 0 {{{'vdd' if j < 4 else '0'}}}")
+    lines += [
+        "xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi vcmo "
+        "iota2 p1 p1b p1e p1eb p2 p2b p2e p2eb vss vdd vdd vss int1",
+        "cxp x1p 0 0.7p", "cxn x1n 0 0.7p",
+        ".save v(p1e) v(xdut.tpp) v(xdut.tpn) "
+        + " ".join(f"v(xdut.bp{j}) v(xdut.bn{j})" for j in range(UNITS)),
+        f".tran 0.5n {10e-9 + 2.5 * period:.6e}",
+        ".control", "run",
+        "let top = v(xdut.tpp) - v(xdut.tpn)",
+        "let plates = (" + " + ".join(f"v(xdut.bp{j}) - v(xdut.bn{j})" for j in range(UNITS)) + ")/7",
+        "let across = plates - top",
+        f"meas tran sampled find across when v(p1e)={simulator.vdd / 2} fall=2",
+        "print sampled", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_track(simulator, vref):
+    figures = simulator.run("sample", sample_deck(simulator), ["sampled"])
+    return figures["sampled"] / (TRACK_INPUT * vref)
+
+
+# NOISE OF THE FIRST INTEGRATOR
+def measure_noise(simulator):
+    """The first integrator's noise estimate, from the int1_noise deck's own circuit."""
+    text = (ROOT / "benches" / "int1_noise.sp").read_text().splitlines()
+    body = [line for line in text[1:] if not line.lower().startswith(".include")]
+    deck = "\n".join([text[0], simulator.includes("ota1", "ota1_bias", "ota1_cmfb", "int2")]
+                     + body) + "\n"
+    figures = simulator.run("noise", deck, ["vn_uv"])
+    return figures["vn_uv"]
+
+
+# SECOND INTEGRATOR
+def measure_int2(simulator):
+    """dX2 over one sampled X1, from the int2_impulse deck's own circuit."""
+    text = (ROOT / "benches" / "int2_impulse.sp").read_text().splitlines()
+    body = [line for line in text[1:] if not line.lower().startswith(".include")]
+    deck = "\n".join([text[0], simulator.includes("int2")] + body) + "\n"
+    figures = simulator.run("int2", deck, ["gain"])
+    return figures["gain"]
+
+
+# ADDER WEIGHTS AND FLASH TRANSITIONS
+WEIGHT_STEP = 0.2      # V, differential, on one adder input at a time
+RAMP_SPAN = 0.93       # FS, each side of zero
+RAMP_CYCLES = 48
+FIRST_RAMP = 6
+
+
+def flash_inputs(vref):
+    """U, X1 and X2 of every cycle, differential volts: rest, one step on each input in turn,
+    then a ramp of U across every transition."""
+    rest = [(0.0, 0.0, 0.0)] * 3
+    steps = [(WEIGHT_STEP, 0.0, 0.0), (0.0, WEIGHT_STEP, 0.0), (0.0, 0.0, WEIGHT_STEP)]
+    ramp = [(vref * (-RAMP_SPAN + 2 * RAMP_SPAN * n / (RAMP_CYCLES - 1)), 0.0, 0.0)
+            for n in range(RAMP_CYCLES)]
+    return rest + steps + ramp
+
+
+def flash_deck(simulator, vref, vcmo):
+    period = simulator.period
+    inputs = flash_inputs(vref)
+    lines = ["* adder weights and flash transitions", simulator.includes("quantizer"),
+             ".param period={1/fclk}", SUPPLIES,
+             f"vcmo cmosource 0 {vcmo}", "rcmo cmosource cmo 10", clock()]
+
+    # Inputs change in p2, 40 ns after the clock falls, for the next cycle
+    for position, (name, rest) in enumerate((("u", "vcm"), ("x1", "cmo"), ("x2", "vcm"))):
+        points = ["0", "0"]
+        for cycle in range(1, len(inputs)):
+            old, new = inputs[cycle - 1][position], inputs[cycle][position]
+            if new != old:
+                time = 10e-9 + (cycle - 0.5) * period + 40e-9
+                points += [f"{time:.6e}", f"{old / 2:.6e}", f"{time + 1e-9:.6e}", f"{new / 2:.6e}"]
+        lines.append(f"v{name}p {name}ps {rest} pwl({' '.join(points)})")
+        lines.append(f"b{name}n {name}ns 0 v=2*v({rest})-v({name}ps)")
+        resistance = 500 if name == "u" else 200
+        lines.append(f"r{name}p {name}ps {name}p {resistance}")
+        lines.append(f"r{name}n {name}ns {name}n {resistance}")
+
+    lines += [
+        "xadder up un x1p x1n x2p x2n yp yn vcm p1 p1b p2 p2b p2e p2eb vdd vss adder",
+        "xquantizer yp yn vrefp vrefn lat latb q1 q2 q3 q4 q5 q6 q7 vdd vss quantizer",
+    ] + [f"cq{j} q{j} vss 5f" for j in range(1, 8)] + [
+        ".options method=gear",
+        ".save v(yp) v(yn) " + " ".join(f"v(q{j})" for j in range(1, 8)),
+        f".tran {period / 16:.6e} {10e-9 + (len(inputs) + 0.5) * period:.6e}",
+        ".control", "run", "let y = v(yp) - v(yn)"]
+    names = []
+    for cycle in range(2, FIRST_RAMP):
+        lines.append(f"meas tran y{cycle} find y at={10e-9 + (cycle + 0.5) * period - 2e-9:.6e}")
+        names.append(f"y{cycle}")
+    for cycle in range(FIRST_RAMP, len(inputs)):
+        time = 10e-9 + (cycle + 0.5) * period + 60e-9
+        for j in range(1, 8):
+            lines.append(f"meas tran q{j}c{cycle} find v(q{j}) at={time:.6e}")
+            names.append(f"q{j}c{cycle}")
+    for start in range(0, len(names), 16):
+        lines.append("print " + " ".join(names[start:start + 16]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def transition(inputs, bits):
+    """Input where one comparator turns, from the count of its zeros over the ramp."""
+    order = sorted(inputs)
+    zeros = sum(1 for bit in bits if not bit)
+    if zeros == 0 or zeros == len(order):
+        raise SimulationError("a comparator never turns inside the ramp")
+    return (order[zeros - 1] + order[zeros]) / 2
+
+
+def measure_flash(simulator, vref, vcmo):
+    deck, names = flash_deck(simulator, vref, vcmo)
+    figures = simulator.run("flash", deck, names)
+    inputs = flash_inputs(vref)
+    base = figures["y2"]
+    weights = [(figures[f"y{cycle}"] - base) / WEIGHT_STEP for cycle in (3, 4, 5)]
+    ramp = [inputs[cycle][0] / vref for cycle in range(FIRST_RAMP, len(inputs))]
+    transitions = []
+    for j in range(1, 8):
+        bits = [figures[f"q{j}c{cycle}"] > simulator.vdd / 2 for cycle in range(FIRST_RAMP, len(inputs))]
+        transitions.append(transition(ramp, bits))
+    return {
+        "attenuation": weights[0],
+        "adder_x1": weights[1] / weights[0],
+        "adder_x2": weights[2] / weights[0],
+        "transitions": tuple(transitions),
+    }

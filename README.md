@@ -102,8 +102,11 @@ ngspice has no periodic noise analysis.
 | quantizer | `cells/quantizer.spice` | ladder and seven comparators (parent) |
 | clkgen | `cells/clkgen.spice` | phases p1, p1e, p2, p2e and lat from both clock edges |
 | dacdrv | `cells/dacdrv.spice` | reference switch gates of one unit pair |
-| dwa | `rtl/dwa.sv` | DWA pointer and output register |
-| field_ear | `cells/field_ear.spice` | top level (parent) |
+| dwa | `rtl/dwa.sv` | DWA pointer and output register; routed by `tools/dwa_flow.py` (`flow/dwa/`), and synthesised to the kit's standard cells for `power` (`tools/dwa_cells.py`) |
+| field_ear | `cells/field_ear.spice` | top level (parent): the analog core `field_ear_core` and the DWA in d_cosim |
+| field_ear_gates | `cells/field_ear_gates.spice` | the same core with the DWA as its gate netlist, for `power` (parent) |
+| loop model | `model/loop.py`, `model/blocks.py` | the loop's equations with each measured error, and the short block runs that measure them |
+| spectrum | `model/spectrum.py` | SNDR of an output record, Hann window, tone on its bin |
 
 ## Top-level ports
 
@@ -121,8 +124,9 @@ ngspice has no periodic noise analysis.
 
 The project needs the `signoff` command of this machine, which is its sign-off: only a last
 line of `SIGNOFF PASS` is signed off. It also needs ngspice 45 with d_cosim and Icarus
-Verilog 13, Magic 8.3 (for the layout), netgen and KLayout (which `signoff` runs for DRC and LVS)
-on the PATH, and the SKY130 PDK in `$PDK_ROOT`. On a fresh machine, set up and test
+Verilog 13, Magic 8.3 (for the layout), netgen and KLayout (which `signoff` runs for DRC and LVS),
+Yosys and OpenROAD on the PATH, OpenROAD-flow-scripts in `$FLOW_HOME`, and the SKY130 PDK in
+`$PDK_ROOT`. On a fresh machine, set up and test
 with:
 
 ```
@@ -130,12 +134,17 @@ python3 -m pip install -r requirements.txt
 make all test
 ```
 
-`make all` builds the DWA for d_cosim (`build/rtl/dwa.vvp`), the gm/ID tables (`build/gmid`)
+`make all` builds the DWA for d_cosim (`build/rtl/dwa.vvp`) and as kit cells
+(`build/rtl/dwa_cells.spice`, Yosys), the gm/ID tables (`build/gmid`)
 and the layout of the first integrator (`build/layout/int1.gds`); `make test` runs pytest on the
 project's own measurement code. `.ci/run` does all of that, installing its apt and pip packages
 first, and then runs `signoff run` on each configuration in `signoff/` side by side:
 `signoff/field_ear.toml` (kind models, every row of the modulator) and `signoff/int1.toml` (kind
 analog, DRC, LVS and extracted settling of the drawn first integrator, with its layout fault).
+`make fft-long` and `make sweep-amplitude` run the loop model on records longer than CI
+allows (2^18 points at each corner, and SNDR against input level) and write their results,
+failures too, to `doc/long_records/`; `make plots` redraws the datasheet's plots and needs
+matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
 `make layout-plot` redraws `doc/int1_layout.png`, and `make crossings` runs the supply,
 temperature and passive crossings of `doc/crossings.rst`, outside CI. `signoff sim signoff/field_ear.toml BENCH --corner tt` runs one
 bench at one corner. Everything not met or not built yet is listed in `signoff/pending`, which
@@ -159,6 +168,11 @@ CI prints.
 | clkgen | the INT1 window and the smallest gap of the phases |
 | int1_sample | INT1 p1 sample of one unit pair arriving from vrefp against from vrefn, and its error against the source |
 | gmid | gm/ID tables of the four device types at each corner (`tools/gmid.py`) |
+| model | command (`model/bench.py`), three mismatch draws at each corner: its own runs of the first integrator's seven units, leak and settling, the p1 sample, the `int1_noise` circuit, the `int2_impulse` circuit, and the adder and flash, then the loop on a -3 dBFS 1 kHz sine (3 x 2^15 points), with and without DWA |
+| agree | command (`model/agree.py`): the convert circuit at +0.5 FS, nominal; the model's integrators replay its input and codes from the state of cycle 16, and the model's adder and flash predict each cycle's code |
+| spectrum | command (`model/spectrum_bench.py`): SNDR found on a synthetic sine of known SNR |
+| dwa_tb, dwa_reset | commands (`tools/rtl_bench.py`): the DWA against a reference model written in the testbench, and its outputs after reset with unknown inputs, under Icarus |
+| dwa_flow | command (`tools/dwa_flow.py`): the stock OpenROAD flow on the DWA for sky130hd, slow and fast corners, 5 % derate |
 
 ## CPU time
 
