@@ -28,8 +28,10 @@ rck ck clk 50
 vrst rst 0 pwl(0 0 {period} 0 {period+1n} {vdd})
 rrst rst rst_n 50
 
-* The logic's supply pin, through an ammeter from the same supply
-vlogic vdd vddl 0
+* The logic's supply pin, through 1 Ohm from the same supply, so that its current can be read.
+* A 0 V source there left the operating point without a solution (gmin and source stepping
+* failed, and the transient started from a transient operating point).
+rlogic vdd vddl 1
 xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vddl vss field_ear_gates
 
 .include $ROOT/cells/int2.spice
@@ -42,7 +44,7 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vddl vss fiel
 * Trapezoidal steps with the KLU solver. reltol, abstol and vntol stay the kit's.
 .options method=trap klu
 
-.save i(vdd) i(vlogic) i(vrefp) i(vrefn) i(vcm) v(refp) v(refn) v(cm)
+.save i(vdd) v(vdd) v(vddl) i(vrefp) i(vrefn) i(vcm) v(refp) v(refn) v(cm)
 .tran 5n {stop}
 
 * AVERAGE OVER 32 CYCLES
@@ -52,7 +54,7 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vddl vss fiel
 .meas tran pvrefp avg par('-v(refp)*i(vrefp)') from={start} to={stop}
 .meas tran pvrefn avg par('-v(refn)*i(vrefn)') from={start} to={stop}
 .meas tran pvcm avg par('-v(cm)*i(vcm)') from={start} to={stop}
-.meas tran plogic avg par('v(vdd)*i(vlogic)') from={start} to={stop}
+.meas tran plogic avg par('v(vdd)*(v(vdd)-v(vddl))') from={start} to={stop}
 .meas tran logic_uw param='plogic*1e6'
 .meas tran references_uw param='(max(pvrefp,0)+max(pvrefn,0)+max(pvcm,0))*1e6'
 .meas tran total_uw param='(max(pvdd,0)+max(pvrefp,0)+max(pvrefn,0)+max(pvcm,0))*1e6'
