@@ -167,3 +167,13 @@ With the flow's stock adder mapping, synthesis built the thermometer count from 
 full-adder cells, and the routed DWA missed setup by 2.04 ns at the slow corner (7.84 ns from
 therm to sel with the 5 % derate, against 6 ns). The flow now leaves the adders to ABC
 (``ADDER_MAP_FILE`` empty in ``flow/dwa/config.mk``), which gives +0.42 ns.
+
+Power deck without an operating point
+-------------------------------------
+
+To read the logic's share of the power, the gate-level DWA first took its supply through a
+0 V source from vdd. The operating point then failed (gmin and source stepping), ngspice
+started from a transient operating point, and a run at tt passed 15 CPU minutes against 5.3
+for the same deck without the source, under the same load. The source is now 1 Ohm, whose
+drop gives the logic's current, and the operating point converges as before (20-cycle copies
+of the tt deck, ``.tran 5n 20n``, with each form).

@@ -106,7 +106,7 @@ def main():
     print(f"adder_x2 = {parameters.adder_x2:.5f}")
     for j, point in enumerate(parameters.transitions, start=1):
         print(f"t{j} = {point:.5f}")
-    print("units, leak, residue, x1_offset: dac.sp (first integrator, 30 cycles and a held step)")
+    print("units, leak, residue, x1_offset: dac.sp (first integrator, 22 cycles and a held step)")
     print("track_gain: sample.sp (p1 sample at +0.5 FS); noise_uv: noise.sp (the int1_noise circuit)")
     print("int2_gain: int2.sp (the int2_impulse circuit); attenuation, adder, t1 to t7: flash.sp")
     for name, seconds in simulator.seconds.items():
