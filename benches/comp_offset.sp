@@ -44,7 +44,7 @@ cq q vss 5f
 cqb qb vss 5f
 
 * regeneration needs Gear integration, see the quantizer testbench
-.options method=gear
+.options method=gear klu
 
 .control
 save v(q) v(qb) v(lat) v(vdd)

@@ -70,6 +70,7 @@ xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi v
 
 
 .save i(vsup) v(x1p) v(x1n) v(vcmo)
+.options klu
 .tran 2n {tstop}
 
 * FIGURES

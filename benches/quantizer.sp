@@ -68,8 +68,9 @@ cq6 q6 vss 5f
 cq7 q7 vss 5f
 
 * Gear integration: trapezoidal steps of 0.3 ns through the latch regeneration
-* flipped some decisions against a 30 mV input.
-.options method=gear
+* flipped some decisions against a 30 mV input. The KLU solver takes a quarter off the run and
+* left every decision of a 70-cycle ramp as it was.
+.options method=gear klu
 
 * the first decision meets plates that p2 has not yet reset
 .tran {tper/16} {tstop} {tper}

@@ -321,7 +321,7 @@ def flash_deck(simulator, vref, vcmo):
         "xadder up un x1p x1n x2p x2n yp yn vcm p1 p1b p2 p2b p2e p2eb vdd vss adder",
         "xquantizer yp yn vrefp vrefn lat latb q1 q2 q3 q4 q5 q6 q7 vdd vss quantizer",
     ] + [f"cq{j} q{j} vss 5f" for j in range(1, 8)] + [
-        ".options method=gear",
+        ".options method=gear klu",
         ".save v(yp) v(yn) " + " ".join(f"v(q{j})" for j in range(1, 8)),
         f".tran {period / 16:.6e} {10e-9 + (len(inputs) + 0.5) * period:.6e}",
         ".control", "run", "let y = v(yp) - v(yn)"]
