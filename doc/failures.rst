@@ -177,3 +177,14 @@ started from a transient operating point, and a run at tt passed 15 CPU minutes 
 for the same deck without the source, under the same load. The source is now 1 Ohm, whose
 drop gives the logic's current, and the operating point converges as before (20-cycle copies
 of the tt deck, ``.tran 5n 20n``, with each form).
+
+Agreement read at the clock edge
+--------------------------------
+
+The first ``agree`` read U, X1 and X2 at each clock falling edge from the run's 5 ns grid. At
+ff_hot the grid point after the edge fell past p1's opening, so U came out up to 0.015 FS off in
+some cycles, and the replay, which has no feedback, kept each such error: X1 rms differed by
+17.96 % against 10 (``signoff sim signoff/field_ear.toml agree --corner ss_cold,ff_hot``). The
+states are now read 10 ns before the edge, and the model also takes the first integrator's
+offset a cycle from its unit fit, which the replay otherwise integrates into a ramp. Replayed on
+the same runs, the difference fell to 0.57, 1.35 and 1.10 % at tt, ss_cold and ff_hot.
