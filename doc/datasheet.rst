@@ -83,7 +83,7 @@ Full scale is 0.9 V peak differential. The largest input that cannot overload th
 Performance
 -----------
 
-Every row of the sign-off configuration, at every corner, from the CI run of commit 8e92fb2
+Every row of the sign-off configuration, at every corner, from the CI run of commit 5fcda3a
 (``.ci/run`` in a clean clone with an empty HOME, 2026-12-24). Limits are the specification's;
 project rows added by the design review are marked *project*. Stretch rows gate nothing.
 
@@ -121,23 +121,23 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - extracted
    * - model_sndr, -3 dBFS 1 kHz, 3 draws each
      - >= 86
-     - 89.84, 90.41, 90.29
-     - 89.84, 90.29, 89.46
-     - 87.97, 89.37, 89.19
+     - 90.41, 90.82, 90.30
+     - 89.85, 90.29, 89.46
+     - 87.98, 89.37, 89.29
      - dB
      - model
    * - model_sndr_stretch
      - >= 90 (stretch)
-     - 89.84, 90.41, 90.29
-     - 89.84, 90.29, 89.46
-     - 87.97, 89.37, 89.19
+     - 90.41, 90.82, 90.30
+     - 89.85, 90.29, 89.46
+     - 87.98, 89.37, 89.29
      - dB
      - model
    * - model_dwa, mean of 3 draws
      - >= 1
-     - 4.81
+     - 5.04
      - 3.57
-     - 4.68
+     - 4.80
      - dB
      - model
    * - model_agree, X1 rms at +0.5 FS, replay
@@ -212,23 +212,23 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - extracted
    * - int1_sample_memory (project), uin = -0.5, 0, +0.5
      - <= 20
-     - SAMPLE_TT
-     - SAMPLE_SS
-     - SAMPLE_FF
+     - 0.128, 0.112, 0.127
+     - 0.244, 0.425, 0.141
+     - 0.085, 0.065, 0.085
      - uV
      - extracted
    * - startup_bias
      - >= 0.7, <= 1.3
      - 1.002
      - 0.925
-     - 1.041
+     - 1.042
      -
      - extracted
    * - startup_cm
      - <= 50
-     - 1.19
+     - 1.18
      - 3.70
-     - 0.57
+     - 0.60
      - mV
      - extracted
    * - startup_bias_mismatch (project), 10 draws
@@ -240,7 +240,7 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - extracted
    * - startup_cm_mismatch (project), 10 draws
      - <= 50
-     - 1.63 to 29.9
+     - 1.57 to 29.9
      -
      -
      - mV
@@ -476,7 +476,7 @@ three draws. With that noise alone the loop gives 90.1 dB at ff_hot draw 1 (idea
 alone: 95.4 dB). Each other error added alone to the noise, in the same run: unit weights
 90.3 dB, leak 90.3 dB, settling residue 90.1 dB, p1 sample gain 90.0 dB, second integrator gain
 90.1 dB, adder weights 90.1 dB, and that draw's flash transitions 88.1 dB, the largest term. All
-together give 87.97 dB with DWA and 82.22 dB without it.
+together give 87.98 dB with DWA and 82.24 dB without it.
 
 DWA logic
 ---------
@@ -540,5 +540,5 @@ Open items
 - ``quantizer_transitions_low_supply`` (0.2592 LSB at ff_hot and 1.62 V) and
   ``quantizer_transitions_mismatch`` (0.2849 LSB, mean plus three sigma of ten draws) miss LSB/4
   and stand in ``signoff/pending``; no mend has been tried yet.
-- The stretch rows ``model_sndr_stretch`` (87.97 dB at ff_hot draw 1) and ``int1_settle_fine``
+- The stretch rows ``model_sndr_stretch`` (87.98 dB at ff_hot draw 1) and ``int1_settle_fine``
   (155.6 ns at ss_cold) are missed; they gate nothing.

@@ -28,12 +28,14 @@ bench that instantiates it simulates its extracted layout. The other blocks are 
 
 ## Results
 
-The figures below are from the CI run of commit 8e92fb2, `.ci/run` in a clean clone beside
-`../shared` with an empty HOME on 2026-12-24 (in /tmp/ci2), taken from its `spec/values.csv`
-and run logs. CI_TIME_CI2. `signoff/int1.toml` ended SIGNOFF PASS and `signoff/field_ear.toml`
-SIGNOFF OPEN on the two quantizer rows of `signoff/pending`, with both locks compared (PASS).
-The CI run of commit e069c34 (/tmp/ci1) gave the same value on every row except
-`int1_sample_memory`, whose time step 8e92fb2 changed, and took 48.1 min wall (304 CPU min).
+The figures below are from the CI run of commit 5fcda3a, `.ci/run` in a clean clone beside
+`../shared` with an empty HOME on 2026-12-24 (in /tmp/ci4), taken from its `spec/values.csv`
+and run logs. It took 52.2 min wall on 8 cores (335 CPU min), over the 45 min aim (CPU time
+below). `signoff/int1.toml` ended SIGNOFF PASS and `signoff/field_ear.toml` SIGNOFF OPEN on the
+two quantizer rows of `signoff/pending`, with both locks compared (PASS). The CI run of commit
+e069c34 (/tmp/ci1, 48.1 min, 304 CPU min) gave the same value on every row except
+`int1_sample_memory` (its time step), the model rows (the flash deck's solver) and the start-up
+rows (their solver), which moved by no more than 0.6 dB, 0.23 dB of DWA gain, 0.001 of bias ratio and 0.06 mV.
 
 The view column says what each bench instantiates: extracted where it simulates the drawn
 first integrator's extracted layout (C only), schematic where every block it holds is a
@@ -49,9 +51,9 @@ area, power by block and the noise budget.
 | convert_tt, dcin = -0.5, 0, +0.5 | <= 1 | 0, 0, 0 |  |  | %FS | extracted |
 | convert, dcin = -0.5, 0, +0.5 | <= 1 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0.2551 | %FS | extracted |
 | power (with the DWA as kit cells) | <= 380 | 222.95 |  |  | uW | extracted |
-| model_sndr, 3 samples, each | >= 86 | 89.84, 90.41, 90.29 | 89.84, 90.29, 89.46 | 87.97, 89.37, 89.19 | dB | model |
-| model_sndr_stretch, 3 samples | >= 90 (stretch) | 89.84, 90.41, 90.29 | 89.84, 90.29, 89.46 | 87.97, 89.37, 89.19 | dB | model |
-| model_dwa, mean of 3 samples | >= 1 | 4.81 | 3.57 | 4.68 | dB | model |
+| model_sndr, 3 samples, each | >= 86 | 90.41, 90.82, 90.30 | 89.85, 90.29, 89.46 | 87.98, 89.37, 89.29 | dB | model |
+| model_sndr_stretch, 3 samples | >= 90 (stretch) | 90.41, 90.82, 90.30 | 89.85, 90.29, 89.46 | 87.98, 89.37, 89.29 | dB | model |
+| model_dwa, mean of 3 samples | >= 1 | 5.04 | 3.57 | 4.80 | dB | model |
 | model_agree | <= 10 | 0.567 | 1.354 | 1.098 | % | model against extracted |
 | agree_code_misses (project) | <= 0 | 0 | 0 | 0 |  | model against extracted |
 | spectrum | <= 0.5 | 0.3783 |  |  | dB | synthetic record |
@@ -64,11 +66,11 @@ area, power by block and the noise budget.
 | int1_settle | <= 140 | 108.5 | 119.6 | 107.9 | ns | extracted |
 | int1_settle_fine | <= 140 (stretch) | 138.5 | 155.6 | 139.9 | ns | extracted |
 | int1_final | <= 2 | 0.0147 | 0.0205 | 0.227 | % | extracted |
-| int1_sample_memory, uin = -0.5, 0, +0.5 | <= 20 | SAMPLE_TT | SAMPLE_SS | SAMPLE_FF | uV | extracted |
-| startup_bias | >= 0.7 <= 1.3 | 1.002 | 0.925 | 1.041 |  | extracted |
-| startup_cm | <= 50 | 1.19 | 3.70 | 0.57 | mV | extracted |
+| int1_sample_memory, uin = -0.5, 0, +0.5 | <= 20 | 0.128, 0.112, 0.127 | 0.244, 0.425, 0.141 | 0.085, 0.065, 0.085 | uV | extracted |
+| startup_bias | >= 0.7 <= 1.3 | 1.002 | 0.925 | 1.042 |  | extracted |
+| startup_cm | <= 50 | 1.18 | 3.70 | 0.60 | mV | extracted |
 | startup_bias_mismatch, 10 samples, each | >= 0.7 <= 1.3 | 0.961 to 1.065 |  |  |  | extracted |
-| startup_cm_mismatch, 10 samples, each | <= 50 | 1.63 to 29.9 |  |  | mV | extracted |
+| startup_cm_mismatch, 10 samples, each | <= 50 | 1.57 to 29.9 |  |  | mV | extracted |
 | ota1_gain | >= 40 | 64.50 | 71.96 | 57.15 | dB | schematic |
 | ota1_pm_dm | >= 60 | 72.32 | 73.82 | 72.55 | deg | schematic |
 | ota1_pm_cm | >= 60 | 125.7 | 115.1 | 117.6 | deg | schematic |
@@ -119,7 +121,7 @@ white noise of the same in-band power; the second integrator's gain; the adder's
 and X2 against U; and the flash's seven transitions. Every one is measured by the `model` bench
 itself at its corner and in its mismatch draw (`model/blocks.py`), and each run prints them with
 the deck that gave them, and an SNDR budget with each error added alone to the noise. The
-largest term at the worst run (ff_hot, draw 1, 87.97 dB) is that draw's flash transitions
+largest term at the worst run (ff_hot, draw 1, 87.98 dB) is that draw's flash transitions
 (88.08 dB with the noise alone at 90.14 dB). `tests/test_loop.py` checks the ideal loop against
 V = U + (1 - z^-1)^2 E exactly, which a wrong order, sign or coefficient breaks.
 
@@ -268,7 +270,14 @@ circuit unchanged, so earlier and later rows compare only within themselves.
 | whole `.ci/run` in a clean clone beside `../shared`, empty HOME, commit e069c34 (modulator -j 12): passed, over the 45 min aim, because the three agree runs found a free job slot only after the nine convert runs, 23 min in; an unrelated ngspice run held one core for its first 19 min | 48.1 min | 304 min |
 | the same, commit 8e92fb2 (modulator -j 20): stopped 39 min in, with the agreement runs half done; signoff starts runs in the order of their rows, so at -j 20 they still started 21 min in, after the short runs ahead of them | more than 39 min | |
 | quantizer at tt, ss_cold and ff_hot, and ff_hot at 1.62 V, with `.options method=gear klu` (commit b06b2f8, `--samples 0`): every figure as with gear alone; a 70-cycle flash ramp of the model bench took 74 s against 98 s | | |
-| whole `.ci/run` in a clean clone beside `../shared`, empty HOME, commit b06b2f8 (agreement row first, modulator -j 20, KLU for the gear decks and int1_startup) | CI_WALL_CI3 | CI_CPU_CI3 |
+| whole `.ci/run` in a clean clone beside `../shared`, empty HOME, commit b06b2f8 (model configuration included first, modulator -j 20, KLU for the gear decks and int1_startup): stopped 25 min in; the include order did not move the agreement runs ahead (they started 14 min in), every conversion run had under a third of a core, and the three agreement runs of the stopped run before it held three cores for the first 9 min | more than 25 min | |
+| the same, commit 5fcda3a (include order as before, modulator -j 14): passed, over the 45 min aim; the agreement runs started 26 min in and ran 22 to 23 min, and the model fault's nine runs took the last 7 min | 52.2 min | 335 min |
+
+The whole CI run does not yet meet its aim of 30 min, nor the bound of 45 min: 52.2 min and
+335 CPU min at commit 5fcda3a. Nine convert runs (14 to 16 CPU min each) and three agree runs
+(13 to 14 CPU min of modulator each, plus their block decks) are about half of the CPU, and
+signoff starts the agree runs only after the runs of the locked rows ahead of them, so they end
+last. Shortening the modulator transient or the agree run's own cost is the open work.
 
 A convert run now costs half its earlier CPU. ngspice's XSPICE bridges set trtol to 1 for the
 whole circuit, and gear at trtol 1 took 8822 time points in an 8-cycle profile (6322 accepted,
