@@ -68,8 +68,9 @@ cq6 q6 vss 5f
 cq7 q7 vss 5f
 
 * Gear integration: trapezoidal steps of 0.3 ns through the latch regeneration
-* flipped some decisions against a 30 mV input. The KLU solver takes a quarter off the run and
-* left every decision of a 70-cycle ramp as it was.
+* flipped some decisions against a 30 mV input. With the KLU solver this bench's figures at tt,
+* ss_cold and ff_hot stayed as they were, and the model bench's 70-cycle flash ramp ran in 74 s
+* against 98 s with every decision the same.
 .options method=gear klu
 
 * the first decision meets plates that p2 has not yet reset
