@@ -29,8 +29,8 @@ xcore inp inn vrefp vrefn vcm ibias clk rst_n p1e q1 q2 q3 q4 q5 q6 q7
 
 * DWA LOGIC
 * The bridges switch at half supply and drive full-supply levels. d_cosim's output delay of
-* 6 ns is the logic's allowance in the clock budget (benches/clkgen.sp), an estimate until the
-* DWA's routed slow-corner delay is known, and the loop sees it at every corner. It is longer
+* 6 ns is the logic's allowance in the clock budget (benches/clkgen.sp); it covers the routed
+* DWA's slow-corner delay of 5.12 ns (dwa_flow), and the loop sees it at every corner. It is longer
 * than the 5 ns longest time step of the decks that hold this cell, so an output never falls
 * before the last accepted point.
 abin [rst_n p1e q7 q6 q5 q4 q3 q2 q1] [drst dclk dq7 dq6 dq5 dq4 dq3 dq2 dq1] dwa_in

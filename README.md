@@ -106,9 +106,10 @@ synthesises from `rtl/dwa.sv` at make time), driven by the real comparator outpu
 averages over the last 32. `total_uw` counts every current that the bench sources deliver: vdd
 (the analog blocks, the clock generator, the logic and the bias, 208.5 uW), and the reference
 lines where they deliver charge on average (14.5 uW). The logic draws its supply through 1 Ohm
-from vdd, and the drop gives its own share, `logic_uw` = 3.20 uW, inside the vdd figure. With
-the DWA in d_cosim, whose bridges draw nothing from vdd, the same deck read 218.08 uW (CI run
-of commit ab0c6d9).
+from vdd, and the drop gives its own share, `logic_uw` = 3.20 uW, inside the vdd figure. The
+deck before this one, with the DWA in d_cosim, whose bridges draw nothing from vdd, read
+218.08 uW (CI run of commit ab0c6d9). The gate netlist's dout outputs drive no load in the
+deck, because the digital filter they feed is off this block.
 
 ### Loop model
 
