@@ -121,8 +121,13 @@ def main():
     setting = environment()
     simulator = blocks.Simulator(setting["folder"], setting["header"], setting["netlist"],
                                  setting["fclk"], setting["vdd"])
+    # The modulator, the long run, goes in a folder of its own beside the block decks, so that
+    # this bench ends with the convert runs instead of one block run later (README, CPU time)
+    transistors = blocks.Simulator(setting["folder"] / "modulator", setting["header"],
+                                   setting["netlist"], setting["fclk"], setting["vdd"])
     start = time.time()
     period = 1 / setting["fclk"]
+    modulator = transistors.start("modulator", deck(transistors))
     try:
         units = blocks.measure_units(simulator)
         flash = blocks.measure_flash(simulator, setting["vref"], VCMO)
@@ -133,11 +138,16 @@ def main():
             int2_gain=blocks.measure_int2(simulator),
             adder_x1=flash["adder_x1"], adder_x2=flash["adder_x2"],
             transitions=flash["transitions"])
-        simulator.run("modulator", deck(simulator), [])
-        data = read_states(setting["folder"] / "states.txt")
-        codes = sample_codes(read_codes(setting["folder"] / "codes.txt"), period, setting["vdd"])
+        transistors.finish(modulator, [])
+        modulator = None
+        data = read_states(transistors.folder / "states.txt")
+        codes = sample_codes(read_codes(transistors.folder / "codes.txt"), period, setting["vdd"])
     except (blocks.SimulationError, ValueError, OSError) as error:
         sys.exit(f"agree: {error}")
+    finally:
+        if modulator is not None:
+            modulator[1].kill()
+            modulator[1].wait()
 
     # dout shows in cycle n + 1 the code decided in cycle n
     decided = np.array(codes[1:] + [codes[-1]])
@@ -158,7 +168,7 @@ def main():
         print(f"{name} = {figures[name]:.5f}")
     print(f"free_error_pct = {figures['free_error_pct']:.2f}")
     print(f"near_misses = {figures['near_misses']}")
-    for name, seconds in simulator.seconds.items():
+    for name, seconds in (simulator.seconds | transistors.seconds).items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"wall_s = {time.time() - start:.1f}")
     print(f"code_misses = {figures['code_misses']}")

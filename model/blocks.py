@@ -50,24 +50,38 @@ class Simulator:
 
     def run(self, name, deck, expected):
         """Run one deck and return the named figures that it prints; every one must be there."""
+        return self.finish(self.start(name, deck), expected)
+
+    def start(self, name, deck):
+        """Start ngspice on one deck, in this simulator's folder, and return at once."""
         path = self.folder / f"{name}.sp"
         path.write_text(deck.replace("$ROOT", str(ROOT)))
         log = self.folder / f"{name}.log"
-        start = os.times()
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                capture_output=True, text=True)
-        end = os.times()
-        self.seconds[name] = (end.children_user + end.children_system
-                              - start.children_user - start.children_system)
-        log.write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exited with {result.returncode} (see {log})")
-        for line in (result.stdout + result.stderr).splitlines():
+        # The two streams go to two files, so that a warning cannot land inside a printed number
+        with open(log, "w") as out, open(self.folder / f"{name}.err", "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder,
+                                       stdout=out, stderr=err, text=True)
+        return name, process, log
+
+    def finish(self, started, expected):
+        """Wait for a started deck, count its CPU time, and return its figures."""
+        name, process, log = started
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.seconds[name] = usage.ru_utime + usage.ru_stime
+        errors = log.with_suffix(".err")
+        stdout, stderr = log.read_text(), errors.read_text()
+        log.write_text(stdout + stderr)
+        errors.unlink()
+        text = stdout + stderr
+        if process.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited with {process.returncode} (see {log})")
+        for line in text.splitlines():
             if ((re.search(r"\berror\b", line, flags=re.I) and "errors" not in line.lower())
                     or "mismatched XSPICE" in line):
                 raise SimulationError(f"{name}: ngspice reported '{line.strip()}' (see {log})")
         figures = {}
-        for line in result.stdout.splitlines():
+        for line in stdout.splitlines():
             match = FIGURE.match(line)
             if match:
                 figures[match.group(1)] = float(match.group(2))
