@@ -84,7 +84,8 @@ Performance
 -----------
 
 Every row of the sign-off configuration, at every corner, from the CI run of commit 5fcda3a
-(``.ci/run`` in a clean clone with an empty HOME, 2026-12-24). Limits are the specification's;
+(``.ci/run`` in a clean clone with an empty HOME, 2026-12-24). The CI runs of commits fa3f18a and
+d13afd5, which changed how the runs are scheduled, wrote the same values. Limits are the specification's;
 project rows added by the design review are marked *project*. Stretch rows gate nothing.
 
 .. list-table::

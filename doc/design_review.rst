@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before and during the first build, by reading and by hand
 calculation with the loop equations, and the floorplan of the drawn first integrator once more
 before it was drawn, by reading the specification, the floorplan and the netlists (rows L1 to
-L5). The table keeps each fault that held, how serious it
+L5). Row C1 was found in simulation, in runs made to choose the simulator's tolerances. The table keeps each fault that held, how serious it
 is, what was done, and the run or test that now covers it. Rows marked *open* are listed in
 ``signoff/pending`` until their part is built.
 
@@ -217,3 +217,17 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - The replica stands in the middle of each row, the IBIAS diode and the second
        integrator's source in the PMOS tail row.
      - The layout script, ``int1_startup`` and ``convert`` on the extracted netlist.
+   * - C1
+     - The DWA registers the flash outputs on p1e rising, the edge at which lat falls and the
+       comparators reset, and the flow's earliest therm (120 ns after p1e) assumes that each
+       comparator's NOR latch holds q through that reset. A glitch on q there would count a
+       unit that the DAC did not switch, or miss one that it did.
+     - medium
+     - None in the circuit: the reset devices pull on and op high, which can only bring onb
+       and opb low, and the latch holds; every q stayed within 2.7 mV of its rail from 3 ns
+       before to 6 ns after that edge (21 cycles of the
+       convert deck at tt and +0.5 FS, commit 418ef91). In simulation a time step across the
+       edge can put an intermediate solution on q as the bridge reads it (q6 at 0.56 V with
+       ``xmu=0.3``), so the simulator's tolerances stay as set (README, CPU time).
+     - ``agree`` at tt, ss_cold and ff_hot: ``agree_code_misses`` 0 and the replay of X1 from
+       the run's own codes. Not checked under mismatch or at 1.62 V.

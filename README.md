@@ -30,9 +30,12 @@ bench that instantiates it simulates its extracted layout. The other blocks are 
 
 The figures below are from the CI run of commit 5fcda3a, `.ci/run` in a clean clone beside
 `../shared` with an empty HOME on 2026-12-24 (in /tmp/ci4), taken from its `spec/values.csv`
-and run logs. It took 52.2 min wall on 8 cores (335 CPU min), over the 45 min aim (CPU time
-below). `signoff/int1.toml` ended SIGNOFF PASS and `signoff/field_ear.toml` SIGNOFF OPEN on the
-two quantizer rows of `signoff/pending`, with both locks compared (PASS). The CI run of commit
+and run logs. `signoff/int1.toml` ended SIGNOFF PASS and `signoff/field_ear.toml` SIGNOFF OPEN on
+the two quantizer rows of `signoff/pending`, with both locks compared (PASS). The CI runs of
+commits fa3f18a (/tmp/ci6) and d13afd5 (/tmp/ci7), which changed how the runs are scheduled
+(and added `tools/step_residual.py`), wrote the same `spec/values.csv` for both configurations
+and ended with the same verdicts; they took 38.9 and 45.0 min wall on 8 cores (CPU time
+below). The CI run of commit
 e069c34 (/tmp/ci1, 48.1 min, 304 CPU min) gave the same value on every row except
 `int1_sample_memory` (its time step), the model rows (the flash deck's solver) and the start-up
 rows (their solver), which moved by no more than 0.6 dB, 0.23 dB of DWA gain, 0.001 of bias ratio and 0.06 mV.
@@ -273,12 +276,44 @@ circuit unchanged, so earlier and later rows compare only within themselves.
 | quantizer at tt, ss_cold and ff_hot, and ff_hot at 1.62 V, with `.options method=gear klu` (commit b06b2f8, `--samples 0`): every figure as with gear alone; a 70-cycle flash ramp of the model bench took 74 s against 98 s | | |
 | whole `.ci/run` in a clean clone beside `../shared`, empty HOME, commit b06b2f8 (model configuration included first, modulator -j 20, KLU for the gear decks and int1_startup): stopped 25 min in; the include order did not move the agreement runs ahead (they started 14 min in), every conversion run had under a third of a core, and the three agreement runs of the stopped run before it held three cores for the first 9 min | more than 25 min | |
 | the same, commit 5fcda3a (include order as before, modulator -j 14): passed, over the 45 min aim; the agreement runs started 26 min in and ran 22 to 23 min, and the model fault's nine runs took the last 7 min | 52.2 min | 335 min |
+| convert at tt, +0.5 FS, cut to 20 cycles, commit 418ef91's deck as signoff writes it, one thread with signoff's start-up lines, alone | 94 s | 93 s |
+| the same, eight at once | 84 to 92 s | 82 to 90 s each |
+| the same, fourteen at once: no CPU time lost to sharing the cores | 161 to 173 s | 92 to 99 s each |
+| the same cut to 40 cycles, as built (trap, KLU, xtrtol=2), beside five other runs: step residual 68 ppm of FS (`python3 tools/step_residual.py RUN 40`) | 192 s | 191 s |
+| the same with gear and xtrtol=1: 45 ppm | 281 s | 279 s |
+| the same with `bypass=1`, alone, not kept: 319 ppm | 124 s | 123 s |
+| the same with `xmu=0.3`, not kept: 4.4 %, one cycle whose dout disagrees with the units that the DAC switched | 181 s | 180 s |
+| the same with the largest step at 1, 2 or 10 ns instead of 5 ns, not kept: 69 ppm each, 29017, 24416 and 20673 time points against 21481 | | |
+| the same without signoff's start-up lines (ngspice's two OpenMP threads, so no times): as built 45 ppm, gear and xtrtol=1 44 ppm; not kept, each with cycles whose dout disagrees with the DAC: chgtol=1e-13 7.2 %, chgtol=3e-14 4.2 %, reltol=2e-3 3.9 %, xtrtol=3 7.1 %; chgtol=1e-12 0.47 %, also not kept | | |
+| model, three runs at tt, commit 418ef91, alone (`signoff sim signoff/field_ear.toml model --corner tt`) | 1.7 min each | 100 to 104 s of ngspice each |
+| the model's flash deck (54 cycles, tt, sample 1) with trapezoidal steps instead of gear, not kept: 13 comparator bits of the ramp differ | 30 s against 50 s | 30 s against 50 s |
+| ota2_ac at tt with 10 mV and 0.5 mV CMFB bias sweeps instead of 5 mV and 0.05 mV, not kept: the bias moved by 27 to 44 uV and gain_db by 0.31 dB | 21 s | 21 s |
+| whole `.ci/run` in a clean clone beside `../shared`, empty HOME, commit fa3f18a (modulator -j 32, four job slots a core): passed; the agreement runs started 2 min in, ran their block decks first and their modulator from 13 to 36 min, the last spec runs to end; the faults took 2.8 min | 38.9 min | 293 min |
+| agree at tt, the modulator in its own folder beside the block decks, on the tree committed as d13afd5 (`signoff sim signoff/field_ear.toml agree --corner tt`): rms_error_pct 0.567 and code_misses 0, as before | 13.7 min | 820 s of modulator, 124 s of block decks |
+| whole `.ci/run`, the same way, commit d13afd5 (agree's modulator beside its block decks): passed; the spec check took 41.5 min, with the twelve modulator runs ending within 2.2 min of each other, and the faults 2.9 min; the whole run took 19 % more CPU than the same work in the run of fa3f18a; ngspice's CPU time, read from /proc every 10 s: 333 min in all, convert 13.7 to 15.4 min a run, agree's modulator 14.0 to 15.0 and its block decks 3.3, model 3.1 to 3.5 (1.7 alone), power 7.4 | 45.0 min | 349 min |
 
-The whole CI run does not yet meet its aim of 30 min, nor the bound of 45 min: 52.2 min and
-335 CPU min at commit 5fcda3a. Nine convert runs (14 to 16 CPU min each) and three agree runs
-(13 to 14 CPU min of modulator each, plus their block decks) are about half of the CPU, and
-signoff starts the agree runs only after the runs of the locked rows ahead of them, so they end
-last. Shortening the modulator transient or the agree run's own cost is the open work.
+The whole CI run does not meet its aim of 30 min, and sits at its bound of 45 min when the machine
+is slow: 38.9 min at commit fa3f18a and 45.0 min at d13afd5 for the same runs, whose CPU time
+differed by 19 % (a model run takes 1.7 CPU min alone and took 3.1 to 3.5 in the run of d13afd5).
+signoff starts runs in the order of the locked rows and holds the rest until a job slot frees. With
+slots near the core count the three agree runs came after some hundred short runs, started 21 to 23
+min in and ended 8 min after every other run, with five cores idle, and the faults ran on a third
+of the slots (52.2 min at 5fcda3a). `.ci/run` now gives the modulator four job slots a core, so the
+short runs pass in minutes and the kernel shares the cores among all runs, and the agree command
+runs its modulator beside its block decks, so that it ends with the convert runs: the spec runs now
+end together and keep every core busy. What is left is CPU time: nine convert runs and three agree
+runs are over half of it, and a cheaper modulator transient is the open work toward 30 min.
+
+Looser simulator tolerances are not the way there. With chgtol 3e-14 or more, reltol 2e-3,
+xtrtol 3 or xmu 0.3, some cycles' dout disagree with the units that the DAC switched (rows above,
+`tools/step_residual.py`). The DWA registers the flash outputs on p1e rising, the edge at which lat
+falls and the comparators reset, and a time step across that edge (3.5 ns with xmu 0.3) puts an
+intermediate solution on a comparator output as p1e crosses the bridge's threshold (q6 at 0.56 V
+in cycle 20), so the DWA counts one unit fewer than the DAC used. With the settings kept, every q
+stays within 2.7 mV of its rail from 3 ns before to 6 ns after that edge (21 cycles at +0.5 FS
+and tt). In the circuit the comparators' NOR latches hold q through the reset (design review C1).
+`bypass=1` left no such cycle but five times the step residual, which the agree replay would
+integrate over 112 cycles.
 
 A convert run now costs half its earlier CPU. ngspice's XSPICE bridges set trtol to 1 for the
 whole circuit, and gear at trtol 1 took 8822 time points in an 8-cycle profile (6322 accepted,
