@@ -29,16 +29,16 @@ bench that instantiates it simulates its extracted layout. The other blocks are 
 ## Results
 
 The figures below are from the CI run of commit 5fcda3a, `.ci/run` in a clean clone beside
-`../shared` with an empty HOME on 2026-12-24 (in /tmp/ci4), taken from its `spec/values.csv`
-and run logs. `signoff/int1.toml` ended SIGNOFF PASS and `signoff/field_ear.toml` SIGNOFF OPEN on
-the two quantizer rows of `signoff/pending`, with both locks compared (PASS). The CI runs of
-commits fa3f18a (/tmp/ci6) and d13afd5 (/tmp/ci7), which changed how the runs are scheduled
-(and added `tools/step_residual.py`), wrote the same `spec/values.csv` for both configurations
-and ended with the same verdicts; they took 38.9 and 45.0 min wall on 8 cores (CPU time
-below). The CI run of commit
-e069c34 (/tmp/ci1, 48.1 min, 304 CPU min) gave the same value on every row except
-`int1_sample_memory` (its time step), the model rows (the flash deck's solver) and the start-up
-rows (their solver), which moved by no more than 0.6 dB, 0.23 dB of DWA gain, 0.001 of bias ratio and 0.06 mV.
+`../shared` with an empty HOME on 2026-12-24 (in /tmp/ci4), taken from its `spec/values.csv` and
+run logs. `signoff/int1.toml` ended SIGNOFF PASS and `signoff/field_ear.toml` SIGNOFF OPEN on the
+two quantizer rows of `signoff/pending`, with both locks compared (PASS). The CI runs of commits
+fa3f18a (/tmp/ci6), d13afd5 (/tmp/ci7) and ab6da1a (/tmp/ci8), which changed how the runs are
+scheduled (and added `tools/step_residual.py`), wrote the same `spec/values.csv` for both
+configurations and ended with the same verdicts; they took 38.9, 45.0 and 45.2 min wall on 8 cores
+(CPU time below). The CI run of commit e069c34 (/tmp/ci1, 48.1 min, 304 CPU min) gave the same
+value on every row except `int1_sample_memory` (its time step), the model rows (the flash deck's
+solver) and the start-up rows (their solver), which moved by no more than 0.6 dB, 0.23 dB of DWA
+gain, 0.001 of bias ratio and 0.06 mV.
 
 The view column says what each bench instantiates: extracted where it simulates the drawn
 first integrator's extracted layout (C only), schematic where every block it holds is a
@@ -288,21 +288,23 @@ circuit unchanged, so earlier and later rows compare only within themselves.
 | model, three runs at tt, commit 418ef91, alone (`signoff sim signoff/field_ear.toml model --corner tt`) | 1.7 min each | 100 to 104 s of ngspice each |
 | the model's flash deck (54 cycles, tt, sample 1) with trapezoidal steps instead of gear, not kept: 13 comparator bits of the ramp differ | 30 s against 50 s | 30 s against 50 s |
 | ota2_ac at tt with 10 mV and 0.5 mV CMFB bias sweeps instead of 5 mV and 0.05 mV, not kept: the bias moved by 27 to 44 uV and gain_db by 0.31 dB | 21 s | 21 s |
-| whole `.ci/run` in a clean clone beside `../shared`, empty HOME, commit fa3f18a (modulator -j 32, four job slots a core): passed; the agreement runs started 2 min in, ran their block decks first and their modulator from 13 to 36 min, the last spec runs to end; the faults took 2.8 min | 38.9 min | 293 min |
+| whole `.ci/run` in a clean clone beside `../shared`, empty HOME, commit fa3f18a (modulator -j 32, four job slots a core): passed; the agreement runs started 2 min in, ran their block decks first and their modulator from 13 to 36 min, the last spec runs to end; the faults took 2.8 min | 38.9 min | 295 min |
 | agree at tt, the modulator in its own folder beside the block decks, on the tree committed as d13afd5 (`signoff sim signoff/field_ear.toml agree --corner tt`): rms_error_pct 0.567 and code_misses 0, as before | 13.7 min | 820 s of modulator, 124 s of block decks |
-| whole `.ci/run`, the same way, commit d13afd5 (agree's modulator beside its block decks): passed; the spec check took 41.5 min, with the twelve modulator runs ending within 2.2 min of each other, and the faults 2.9 min; the whole run took 19 % more CPU than the same work in the run of fa3f18a; ngspice's CPU time, read from /proc every 10 s: 333 min in all, convert 13.7 to 15.4 min a run, agree's modulator 14.0 to 15.0 and its block decks 3.3, model 3.1 to 3.5 (1.7 alone), power 7.4 | 45.0 min | 349 min |
+| whole `.ci/run`, the same way, commit d13afd5 (agree's modulator beside its block decks): passed; the spec check took 41.5 min, with the twelve modulator runs ending within 2.2 min of each other, and the faults 2.9 min; the whole run took 18 % more CPU than the same work in the run of fa3f18a; ngspice's CPU time, read from /proc every 10 s: 333 min in all, convert 13.7 to 15.4 min a run, agree's modulator 14.0 to 15.0 and its block decks 3.3, model 3.1 to 3.5 (1.7 alone), power 7.4 | 45.0 min | 349 min |
+| whole `.ci/run`, the same way, commit ab6da1a (as d13afd5, with comments and documents changed): passed; spec check 41.6 min, faults 3.1 min; ngspice 336 CPU min, convert 14.7 to 15.5 min a run, model 3.0 to 3.2 | 45.2 min | 351 min |
 
-The whole CI run does not meet its aim of 30 min, and sits at its bound of 45 min when the machine
-is slow: 38.9 min at commit fa3f18a and 45.0 min at d13afd5 for the same runs, whose CPU time
-differed by 19 % (a model run takes 1.7 CPU min alone and took 3.1 to 3.5 in the run of d13afd5).
-signoff starts runs in the order of the locked rows and holds the rest until a job slot frees. With
-slots near the core count the three agree runs came after some hundred short runs, started 21 to 23
-min in and ended 8 min after every other run, with five cores idle, and the faults ran on a third
-of the slots (52.2 min at 5fcda3a). `.ci/run` now gives the modulator four job slots a core, so the
-short runs pass in minutes and the kernel shares the cores among all runs, and the agree command
-runs its modulator beside its block decks, so that it ends with the convert runs: the spec runs now
-end together and keep every core busy. What is left is CPU time: nine convert runs and three agree
-runs are over half of it, and a cheaper modulator transient is the open work toward 30 min.
+The whole CI run does not meet its aim of 30 min, and is just over its bound of 45 min when the
+machine is slow: 38.9 min at commit fa3f18a, and 45.0 and 45.2 min at d13afd5 and ab6da1a, for the
+same runs, whose CPU time differed by up to 19 % (a model run takes 1.7 CPU min alone and took 3.0 to 3.5
+in the two slower runs). signoff starts runs in the order of the locked rows and holds the rest
+until a job slot frees. With slots near the core count the three agree runs came after some hundred
+short runs, started 21 to 23 min in and ended 8 min after every other run, with five cores idle,
+and the faults ran on a third of the slots (52.2 min at 5fcda3a). `.ci/run` now gives the modulator
+four job slots a core, so the short runs pass in minutes and the kernel shares the cores among all
+runs, and the agree command runs its modulator beside its block decks, so that it ends with the
+convert runs: the spec runs now end together and keep every core busy. What is left is CPU time:
+nine convert runs and three agree runs are over half of it, and a cheaper modulator transient is
+the open work toward 30 min.
 
 Looser simulator tolerances are not the way there. With chgtol 3e-14 or more, reltol 2e-3,
 xtrtol 3 or xmu 0.3, some cycles' dout disagree with the units that the DAC switched (rows above,
