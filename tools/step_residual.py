@@ -6,7 +6,9 @@ benches/convert.sp writes them, at +0.5 FS) it fits
 
     X1[n+1] = a + b V[n+1] + c X1[n],      V = (2k - 7)/7,
 
-by least squares over the cycles given, and prints the rms residual in ppm of FS. An accurate run
+by least squares over the cycles given, and prints the rms residual in ppm of FS. It takes the
+deck's 3.072 MHz clock and the 1.8 V supply of the tt corner, the corner of the runs it was
+written for; at ss_cold (1.62 V) or ff_hot (1.98 V) the dout levels would be misread. An accurate run
 leaves tens of ppm (settling and the units' small nonlinearity). A cycle where dout and the units
 that the DAC switched disagree leaves a whole LSB, 2/7 FS, and lifts the rms to some per cent.
 
