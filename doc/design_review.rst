@@ -226,7 +226,7 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - None in the circuit: the reset devices pull on and op high, which can only bring onb
        and opb low, and the latch holds; every q stayed within 2.7 mV of its rail from 3 ns
        before to 6 ns after that edge (21 cycles of the
-       convert deck at tt and +0.5 FS, commit 418ef91). In simulation a time step across the
+       convert deck at tt and +0.5 FS, from the CI run folder of commit 5fcda3a). In simulation a time step across the
        edge can put an intermediate solution on q as the bridge reads it (q6 at 0.56 V with
        ``xmu=0.3``), so the simulator's tolerances stay as set (README, CPU time).
      - ``agree`` at tt, ss_cold and ff_hot: ``agree_code_misses`` 0 and the replay of X1 from

@@ -20,13 +20,10 @@ from pathlib import Path
 
 import numpy as np
 
-try:
-    from tools.codes import read_codes, sample_codes
-except ImportError:  # run as a script from tools/
-    from codes import read_codes, sample_codes
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.agree import READ_AHEAD  # noqa: E402  states are read when agree reads them
+from tools.codes import CLOCK_DELAY, read_codes, sample_codes  # noqa: E402
 
-CLOCK_DELAY = 10.5e-9    # first clk edge of the deck, at half swing
-READ_AHEAD = 10e-9       # states are read this long before the clock falls, as model/agree.py does
 VREF = 0.9               # V, differential full scale
 FCLK = 3.072e6
 FIRST_FITTED = 9         # cycle, from 1: the start-up from reset is left out

@@ -276,7 +276,7 @@ circuit unchanged, so earlier and later rows compare only within themselves.
 | quantizer at tt, ss_cold and ff_hot, and ff_hot at 1.62 V, with `.options method=gear klu` (commit b06b2f8, `--samples 0`): every figure as with gear alone; a 70-cycle flash ramp of the model bench took 74 s against 98 s | | |
 | whole `.ci/run` in a clean clone beside `../shared`, empty HOME, commit b06b2f8 (model configuration included first, modulator -j 20, KLU for the gear decks and int1_startup): stopped 25 min in; the include order did not move the agreement runs ahead (they started 14 min in), every conversion run had under a third of a core, and the three agreement runs of the stopped run before it held three cores for the first 9 min | more than 25 min | |
 | the same, commit 5fcda3a (include order as before, modulator -j 14): passed, over the 45 min aim; the agreement runs started 26 min in and ran 22 to 23 min, and the model fault's nine runs took the last 7 min | 52.2 min | 335 min |
-| convert at tt, +0.5 FS, cut to 20 cycles, commit 418ef91's deck as signoff writes it, one thread with signoff's start-up lines, alone | 94 s | 93 s |
+| convert at tt, +0.5 FS, cut to 20 cycles, the run folder (deck and netlist) of the CI run of 5fcda3a (/tmp/ci4), whose circuit 418ef91 changed only in comments, one thread with signoff's start-up lines, alone | 94 s | 93 s |
 | the same, eight at once | 84 to 92 s | 82 to 90 s each |
 | the same, fourteen at once: no CPU time lost to sharing the cores | 161 to 173 s | 92 to 99 s each |
 | the same cut to 40 cycles, as built (trap, KLU, xtrtol=2), beside five other runs: step residual 68 ppm of FS (`python3 tools/step_residual.py RUN 40`) | 192 s | 191 s |
