@@ -47,12 +47,19 @@ vsb4 sb4 0 {4 >= 7-k ? vdd : 0}
 vsb5 sb5 0 {5 >= 7-k ? vdd : 0}
 vsb6 sb6 0 {6 >= 7-k ? vdd : 0}
 
+* RESET
+* Held for the first period, as rst_n holds it in the modulator. It ties each output to its
+* summing node, so the operating point has no floating island to solve.
+vrst rsts 0 pwl(0 {vdd} {period} {vdd} {period+1n} 0)
+vrstb rstbs 0 pwl(0 0 {period} 0 {period+1n} {vdd})
+rrst rsts rst 50
+rrstb rstbs rstb 50
+
 * INTEGRATORS
-* The reset of the first integrator is held off (rst on vss, rstb on vdd).
 xa inpa inna vrefp vrefn sa0 sa1 sa2 sa3 sa4 sa5 sa6 x1pa x1na ibiasa vcmia vcmoa iota2a
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb vss vdd vdd vss int1
++ p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss int1
 xb inpb innb vrefp vrefn sb0 sb1 sb2 sb3 sb4 sb5 sb6 x1pb x1nb ibiasb vcmib vcmob iota2b
-+ p1 p1b p1e p1eb p2 p2b p2e p2eb vss vdd vdd vss int1
++ p1 p1b p1e p1eb p2 p2b p2e p2eb rst rstb vdd vss int1
 
 * NEXT-STAGE LOADS
 * OTA2 bias input and the 0.5 pF sampling plus 0.2 pF adder capacitors on X1

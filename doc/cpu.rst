@@ -1,0 +1,232 @@
+CPU time
+========
+
+Every run below was timed on this project's 8-core machines, with one thread a ngspice run.
+The machines differ in speed from one session to the next: the same work took up to 19 % more
+CPU time in one CI run than in another, and one build of the tools ran about three times slower
+than the one before it. Rows compare only with the rows run beside them. Each row names the
+commit and the command; a row marked *not kept* backs a setting that was tried and left.
+
+Whole CI runs
+-------------
+
+``.ci/run`` in a clean clone with an empty HOME, with the modulator's configuration and the
+drawn first integrator's side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 12 12
+
+   * - Commit
+     - Schedule and outcome
+     - Wall
+     - CPU
+   * - 67a3ba8
+     - modulator ``-j 10``, drawn block ``-j 2``: failed, the nine convert runs reached their
+       60 min limit (gear steps)
+     - over 63 min
+     -
+   * - 11d4bf4
+     - modulator ``-j 12``: passed
+     - 33.3 min
+     - 257 min
+   * - ab0c6d9
+     - the same, clone beside ``../shared``: passed
+     - 28.4 min
+     - 218 min
+   * - e069c34
+     - modulator ``-j 12``, with the model, agreement and gate-level power: passed; the three
+       agree runs found a free slot only after the nine convert runs, 23 min in
+     - 48.1 min
+     - 304 min
+   * - 8e92fb2
+     - modulator ``-j 20``: stopped 39 min in; signoff starts runs in the order of their rows,
+       so the agreement runs still started 21 min in
+     - over 39 min
+     -
+   * - b06b2f8
+     - the model configuration included first: stopped 25 min in; the agreement runs still
+       started 14 min in
+     - over 25 min
+     -
+   * - 5fcda3a
+     - modulator ``-j 14``: passed; the agreement runs started 26 min in and the model fault's
+       nine runs took the last 7 min
+     - 52.2 min
+     - 335 min
+   * - fa3f18a
+     - modulator ``-j 32``, four job slots a core: passed; the agreement runs started 2 min in
+       and the faults took 2.8 min
+     - 38.9 min
+     - 295 min
+   * - d13afd5
+     - as fa3f18a, with agree's modulator run beside its block decks: passed; the twelve
+       modulator runs ended within 2.2 min of each other; 18 % more CPU than fa3f18a for the
+       same work (convert 13.7 to 15.4 CPU min a run, agree 14.0 to 15.0 plus 3.3 of block
+       decks, model 3.1 to 3.5, power 7.4)
+     - 45.0 min
+     - 349 min
+   * - ab6da1a
+     - as d13afd5, comments and documents changed: passed (convert 14.7 to 15.5 CPU min a
+       run, model 3.0 to 3.2)
+     - 45.2 min
+     - 351 min
+
+With four job slots a core the short runs pass in the first minutes, every long run shares the
+cores to the end, and the wall time is about the total CPU time over eight plus three minutes
+of faults. The nine convert runs and three agreement runs are over half of the CPU time.
+
+The conversion transient
+------------------------
+
+The XSPICE bridges of the DWA's co-simulation set trtol to 1 for the whole circuit. With gear
+at trtol 1 an 8-cycle copy of the tt, dcin = 0 convert deck (commit d9cffdb) took 8822 time
+points (2500 rejected) and 151 s, of which 97 s went to device loading and 28 s to factoring in
+the Sparse solver. KLU cut the factoring to 12 s, trapezoidal steps took 6395 points (86 s),
+and with ``xtrtol=2`` 4839 points (76 s). ``convert`` and ``power`` run
+``.options method=trap klu xtrtol=2`` at the kit's reltol, abstol and vntol.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Run
+     - Wall
+     - CPU
+   * - convert at tt, dcin = -0.5, 0, +0.5, commit c8f27ae with gear (before), twelve or thirteen
+       runs at a time (``signoff sim signoff/field_ear.toml convert --corner tt --at dcin=D``)
+     - 36.1 to 37.1 min
+     - 28.5 to 29.5 min each
+   * - the same as built (trap, KLU, ``xtrtol=2``), beside the runs above
+     - 21.8 to 22.3 min
+     - 14.1 to 14.7 min each
+   * - the same at ss_cold and ff_hot
+     - 20.8 to 23.0 min
+     - 13.5 to 14.8 min each
+   * - the same at tt, commit d9cffdb, with ``xtrtol=3``, *not kept*: at -0.5 FS the mean moved by
+       three code steps, and at ss_cold each run stopped on 45 to 49 co-simulation time reversals
+     - 10.2 to 11.1 min
+     - 9.0 to 9.9 min each
+   * - power at tt, commit c8f27ae with gear (``signoff sim signoff/field_ear.toml power --corner tt``)
+     - 10.3 min
+     - 10.2 min
+   * - the same as built
+     - 4.3 min
+     - 4.3 min
+
+At commit c8f27ae each mean moved by one code in 112 cycles (0.255 %FS) against gear, and X1,
+compared 150 ns after each clk rising edge, agreed within 0.65 mV up to the first differing
+code (cycles 12, 6 and 57 at -0.5, 0 and +0.5 FS). X2 differed by up to 48 mV from the first
+cycle, as did two gear runs that differed only in the DWA's delay: the second integrator is not
+cleared by rst_n and keeps what X1's first-edge transient leaves in it, which the loop then
+works off. Power at tt moved from 217.88 to 218.08 uW.
+
+Simulator tolerances
+--------------------
+
+Each trial ran the convert run folder of the CI run of commit 5fcda3a (tt, +0.5 FS, whose
+circuit 418ef91 changed only in comments), cut to 40 cycles, and was judged by the one-step
+residual of ``tools/step_residual.py`` (``python3 tools/step_residual.py RUN 40``), in ppm of
+full scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Setting
+     - Residual
+     - CPU
+   * - as built (trap, KLU, ``xtrtol=2``), beside five other runs
+     - 68 ppm
+     - 191 s
+   * - gear and ``xtrtol=1``
+     - 45 ppm
+     - 279 s
+   * - ``bypass=1``, *not kept*
+     - 319 ppm
+     - 123 s
+   * - ``xmu=0.3``, *not kept*: one cycle whose dout disagrees with the units that the DAC switched
+     - 4.4 %
+     - 180 s
+   * - the largest step at 1, 2 or 10 ns instead of 5 ns, *not kept*: 29017, 24416 and 20673 time
+       points against 21481
+     - 69 ppm each
+     -
+   * - without signoff's start-up lines (two OpenMP threads, so no CPU times), *not kept*, each
+       with cycles whose dout disagrees with the DAC: ``chgtol=1e-13`` 7.2 %, ``chgtol=3e-14``
+       4.2 %, ``reltol=2e-3`` 3.9 %, ``xtrtol=3`` 7.1 %, ``chgtol=1e-12`` 0.47 %; as built 45 ppm
+     -
+     -
+
+The same run cut to 20 cycles took 93 s of CPU alone, 82 to 90 s each at eight at once, and 92
+to 99 s each at fourteen at once, so sharing the cores costs no CPU time. The tolerances stay as
+set because a coarse step across p1e rising puts an intermediate solution on a comparator output
+as the bridge reads it (design review, row C1).
+
+Other benches
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Run
+     - Wall
+     - CPU
+   * - int1_settle at tt, 0.2 ns step limit throughout, beside other runs, *not kept*
+     - 15.1 min
+     -
+   * - int1_settle at tt, breakpoints every 0.1 ns for 200 ns from the step, 2 ns limit elsewhere
+     - 1.9 min
+     - 1.9 min
+   * - int1_sample, nine runs at 0.1 ns steps, CI run of commit e069c34, *not kept*
+     - 2.8 min each
+     -
+   * - int1_sample at 0.5 ns steps, commit 8e92fb2, nine at once
+       (``signoff sim signoff/field_ear.toml int1_sample --corner tt,ss_cold,ff_hot -j 8``):
+       memory_uv moved by at most 0.07 uV
+     - 0.7 min each
+     -
+   * - quantizer with 10 mismatch samples and the nominal run at tt, ``-j 3``, commit 7e8a961,
+       gear with the Sparse solver (``signoff sim signoff/field_ear.toml quantizer --corner tt --samples 10``)
+     - 24.1 min
+     - 55.1 min
+   * - the model's 70-cycle flash ramp with ``.options method=gear klu``, commit b06b2f8: every
+       decision as with gear alone, and the quantizer figures at tt, ss_cold, ff_hot and ff_hot at
+       1.62 V unchanged
+     - 74 s against 98 s
+     -
+   * - the model's flash deck (54 cycles, tt, sample 1) with trapezoidal steps, *not kept*: 13
+       comparator bits of the ramp differ
+     - 30 s against 50 s
+     -
+   * - int1_startup with 10 mismatch samples and the nominal run at tt, ``-j 2``, commit 7e8a961
+     - 18.2 min
+     - 32.8 min
+   * - ota2_ac at tt with 10 mV and 0.5 mV CMFB bias sweeps instead of 5 mV and 0.05 mV,
+       *not kept*: the bias moved by 27 to 44 uV and gain_db by 0.31 dB
+     - 21 s
+     - 21 s
+   * - power with the DWA as 68 kit cells, tt, commit 6121989, beside four to six other runs
+     - 5.3 min
+     - 5.2 min
+   * - the same with the logic's supply through a 0 V source, *not kept*: the operating point
+       failed and the run was stopped
+     - over 20 min
+     - over 15 min
+   * - model, nine runs, CI run of commit e069c34 (``cpu_*_s`` lines of each run)
+     - 3.4 to 4.5 min
+     - 2.2 to 2.8 min of ngspice each
+   * - model, three runs at tt alone, commit 418ef91 (``signoff sim signoff/field_ear.toml model --corner tt``)
+     - 1.7 min each
+     - 100 to 104 s of ngspice each
+   * - agree at tt, the modulator in its own folder beside the block decks, commit d13afd5
+       (``signoff sim signoff/field_ear.toml agree --corner tt``)
+     - 13.7 min
+     - 820 s of modulator, 124 s of block decks
+   * - dwa_flow, the stock flow on 2 threads (``signoff sim signoff/field_ear.toml dwa_flow --corner tt``)
+     - 1.7 min
+     - 2.2 min
+   * - crossings, 11 benches at 4 corners, ``-j 3``, commit 7e8a961 (``make crossings``)
+     - 51.3 min
+     - 141 min
