@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 
 RTL := rtl/dwa.sv rtl/dwa_cosim.sv
 
-.PHONY: all rtl gmid test signoff clean crossings layout layout-plot fft-long sweep-amplitude plots
+.PHONY: all rtl gmid test model signoff clean crossings layout layout-plot fft-long sweep-amplitude plots
 
 all: rtl gmid layout
 
@@ -37,6 +37,13 @@ gmid:
 test:
 	python3 -m pytest -q tests
 
+# MAIN JOB
+# The model bench at tt: its three mismatch draws, each with its SNDR, DWA gain and budget
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model -j 3 || [ $$? -eq 1 ]
+	python3 -m model.long check build/model 3
+	python3 -m model.long report build/model
+
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
@@ -47,10 +54,13 @@ crossings:
 # LONG MODEL RECORDS
 # The model bench measures each corner's parameters in its three mismatch draws, then the
 # loop runs longer than CI allows. Results, failures too, go to doc/long_records/.
+# signoff exits 1 where a figure misses its limit, which is still recorded, and also where a run
+# gave no figure, which the check fails on.
 build/long/model: $(wildcard model/*.py)
 	rm -rf $@
 	mkdir -p build/long
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $@ -j $(JOBS) > build/long/model.log 2>&1 || true
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $@ -j $(JOBS) > build/long/model.log 2>&1 || [ $$? -eq 1 ]
+	python3 -m model.long check $@ 9
 
 fft-long: build/long/model
 	python3 -m model.long fft build/long/model doc/long_records/fft_long.txt

@@ -3,6 +3,8 @@
     python3 -m model.long fft RUNS OUT        2^18 points at -3 dBFS, every run folder
     python3 -m model.long sweep RUNS OUT      SNDR against input level, -100 to 0 dBFS
     python3 -m model.long worst RUNS          the run folder with the lowest SNDR
+    python3 -m model.long check RUNS COUNT    fails unless COUNT model runs each ended with a figure
+    python3 -m model.long report RUNS         each run's SNDR, DWA gain and budget
 
 RUNS is the output folder of `signoff sim ... model`, whose run folders each hold the
 parameters.json that the model bench wrote. OUT is a text file, rewritten whole.
@@ -99,9 +101,41 @@ def worst(folder):
     print(min(found)[1])
 
 
+def check(folder, count):
+    """Every model run under folder wrote its parameters and printed its SNDR, and there are count."""
+    logs = sorted(Path(folder).rglob("command.log"))
+    failed = []
+    for log in logs:
+        figures = [line for line in log.read_text().splitlines() if line.startswith("sndr_db = ")]
+        if len(figures) != 1 or not (log.parent / "parameters.json").is_file():
+            failed.append(str(log.parent))
+    if failed:
+        raise SystemExit("long: these model runs failed:\n  " + "\n  ".join(failed))
+    if len(logs) != count:
+        raise SystemExit(f"long: {len(logs)} model runs under {folder}, expected {count}")
+    print(f"long: {count} model runs, each with its figures")
+
+
+REPORTED = ("sndr", "dwa_gain", "budget_", "ideal_", "noise_seeds", "transition_resolution")
+
+
+def report(folder):
+    for log in sorted(Path(folder).rglob("command.log")):
+        print(f"== {log.parent.name}")
+        for line in log.read_text().splitlines():
+            if line.startswith(REPORTED):
+                print(f"   {line}")
+
+
 def main():
     if len(sys.argv) == 3 and sys.argv[1] == "worst":
         worst(sys.argv[2])
+        return
+    if len(sys.argv) == 3 and sys.argv[1] == "report":
+        report(sys.argv[2])
+        return
+    if len(sys.argv) == 4 and sys.argv[1] == "check":
+        check(sys.argv[2], int(sys.argv[3]))
         return
     if len(sys.argv) != 4 or sys.argv[1] not in ("fft", "sweep"):
         sys.exit(__doc__)
