@@ -473,6 +473,17 @@ foreach xr [list [ox -26.6] [ox 26.6]] {
 }
 rail n [ox -26.85] [ox 26.85] $yring
 
+# The NMOS row rails run out to the strips in p+, li and m1, so the ring reaches vss through
+# metal and not only through the p-well.
+foreach row {mnt mn1 mn2} {
+    set y $yr($row)
+    foreach {xa xb} [list [ox -26.85] [ox -25.5] [ox 25.5] [ox 26.85]] {
+        rect psd $xa [expr {$y - 0.25}] $xb [expr {$y + 0.25}]
+        rect li $xa [expr {$y - 0.085}] $xb [expr {$y + 0.085}]
+        rect m1 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
+    }
+}
+
 # OTA channels
 chan ct 3.3 {sn snr vcmfb vtail vcasp vbn}
 chan c1 12.05 {sump sumn vcmi dnr dna dnb}
@@ -832,27 +843,24 @@ set rows {Sp {0 0 3 3 1 1 2} Sn {3 3 0 0 2 2 1} Fp {1 1 1 1 0 3 3} Fn {2 2 2 2 3
 set topnet {Sp tpp Sn tpn Fp sump Fn sumn}
 set stripe {tpp -6.0 sump -2.0 sumn 2.0 tpn 6.0}
 set wire {Sp 9.6 Fp 10.3 Sn 11.0 Fn 11.7}
-set bus {tpp 139.8 sump 141.5 sumn 144.9 tpn 146.6}
+set bus {tpp 140.7 sump 142.3 sumn 144.8 tpn 146.4}
 set xbus {x1p 261.6 x1n 264.5}
 foreach {group rowlist} $rows {
     foreach k {0 1 2 3 4 5 6} r $rowlist {
         set X [lindex $colx $k]
         set Y [rowy $r]
         mim c$group$k 16.43 $X $Y
-        # top plate up to its m5 stripe, down to the collecting bus
+        # top plate up to the via pad of its m5 stripe in the row gap, because contacts of the
+        # kit cell may not be overlapped
         set net [dict get $topnet $group]
         set xs [expr {$X + [dict get $stripe $net]}]
-        # contacts of the kit cell may not be overlapped, so the m5 via sits in the row gap
-        set yv [expr {$Y + 9.5}]
-        m4 $xs [expr {$Y + 7.9}] $xs $yv 0.5
-        v4 $xs $yv
-        set yb [dict get $bus $net]
-        v4 $xs $yb
-        wire m5 $xs $yb $xs $yv 1.6
+        m4 $xs [expr {$Y + 7.9}] $xs [expr {$Y + 9.5}] 0.5
         # bottom plate tab to its wire in the gap
         set xw [expr {$X + [dict get $wire $group]}]
         rect m3 [expr {$X + 9.145}] [expr {$Y - 0.5}] [expr {$X + 11.9}] [expr {$Y + 0.5}]
         v2 $xw $Y
+        # Every bottom-plate wire runs the whole height of the gap, so it passes the same top
+        # plates whichever row its unit stands in.
         if {$group in {Sp Sn}} {
             # down to the column's switches
             set yj [expr {$group eq "Sp" ? 139.9 : 139.2}]
@@ -860,17 +868,48 @@ foreach {group rowlist} $rows {
             m3 $xl [expr {$ytile + $ytop}] $xl $yj
             v2 $xl $yj
             m2 $xl $yj $xw $yj
-            m2 $xw $yj $xw $Y
+            m2 $xw $yj $xw [rowy -1]
         } else {
             set yx [dict get $xbus [expr {$group eq "Fp" ? "x1p" : "x1n"}]]
-            m2 $xw $Y $xw $yx
+            m2 $xw [rowy 4] $xw $yx
             v2 $xw $yx
         }
     }
 }
-dict for {net yb} $bus {m4 5.0 $yb 175.0 $yb 1.3}
-# vss between the p-side and n-side buses
-m4 5.0 143.2 175.0 143.2 0.6
+dict for {net yb} $bus {m4 5.0 $yb 181.2 $yb 1.3}
+
+# STRIPES
+# Every column carries all four stripes from the top dummy row down to the buses, with a via
+# pad in every row gap next to a unit. Each unit then sees the same m5 above it and in the gaps
+# either side, whichever row it stands in.
+foreach X $colx {
+    dict for {net dx} $stripe {
+        set xs [expr {$X + $dx}]
+        set yb [dict get $bus $net]
+        v4 $xs $yb
+        wire m5 $xs $yb $xs [rowy -1] 1.6
+        foreach r {0 1 2 3 4} {v4 $xs [expr {[rowy $r] + 9.5}]}
+    }
+}
+
+# COLUMN GAP SHIELDS
+# A vss m4 wire in every column gap stands between each unit's m4 bottom-plate strip and the
+# next unit's top plate. Columns 3 and 4 each get their own beside the summing-node channel, so
+# every unit has a shield at the same place on either side. The wires land on the m3 links of
+# the dummy rows.
+foreach xg {0.6 24.6 48.6 72.6 96.6 108.6 132.6 156.6 180.6} {
+    wire m4 $xg [rowy 4] $xg [rowy -1] 2.0
+    wire m5 $xg [rowy 4] $xg [rowy -1] 4.0
+    foreach Y [list [rowy 4] [rowy -1]] {
+        v3 [expr {$xg - 0.5}] $Y
+        v3 [expr {$xg + 0.5}] $Y
+        v4 $xg $Y
+    }
+}
+# vss between the p-side and n-side buses, and under them all, so the gate and reference
+# lines at the top of the switch row see no summing-node bus
+m4 5.0 143.55 181.2 143.55 0.6
+rect m4 5.0 138.2 181.2 139.6
 foreach {net yx} $xbus {
     set xend [expr {$net eq "x1p" ? 224.765 : 228.165}]
     rect m3 22.0 [expr {$yx - 0.25}] $xend [expr {$yx + 0.25}]
@@ -884,7 +923,8 @@ set i 0
 foreach d $dummies {
     lassign $d X Y
     mim dummy$i 16.43 $X $Y
-    rect m4 [expr {$X + 6.0}] [expr {$Y + 7.9}] [expr {$X + 9.0}] [expr {$Y + 9.0}]
+    # plates tied at mid-height, clear of the stripes' via pads and the buses
+    rect m4 [expr {$X + 7.0}] [expr {$Y - 0.55}] [expr {$X + 9.0}] [expr {$Y + 0.55}]
     incr i
 }
 set xs [concat -12 $colx 192]
@@ -916,10 +956,18 @@ dict for {net d} $drop {
     m4 $xdrop $yfan $xsp $yfan
     v3 $xsp $yfan
 }
-# vss shield on m3 under the drops, from the switch row to the top dummy row
-rect m3 97.5 92.5 106.5 [rowy -1]
+# vss shields under the drops, which span x 96.2 to 107.4. Over the switch row the m3 shield
+# is as wide as the column's lanes and the select lane of column 4 allow, and an m4 plate
+# 2 um wider than the drops each side lies between them and every wire below.
+rect m3 95.4 92.5 107.7 138.7
+rect m3 97.5 138.7 106.5 [rowy -1]
+rect m4 86.0 96.1 118.0 139.0
+foreach y {97.0 117.0 137.5} {
+    foreach x {96.0 101.8 107.1} {v3 $x $y}
+}
 foreach y {0 32.4} {v1 102.0 [expr {$ytile + $y}]; v2 102.0 [expr {$ytile + $y}]}
-v3 102.0 143.2
+v3 102.0 143.55
+v3 102.0 138.9
 spine tpp 57.0 {lm} {} 93.0
 spine tpn 143.0 {rm} {} 95.0
 
