@@ -871,7 +871,7 @@ foreach {group rowlist} $rows {
             m2 $xw $yj $xw [rowy -1]
         } else {
             set yx [dict get $xbus [expr {$group eq "Fp" ? "x1p" : "x1n"}]]
-            m2 $xw [rowy 4] $xw $yx
+            m2 $xw $Y $xw $yx
             v2 $xw $yx
         }
     }
