@@ -188,3 +188,14 @@ some cycles, and the replay, which has no feedback, kept each such error: X1 rms
 states are now read 10 ns before the edge, and the model also takes the first integrator's
 offset a cycle from its unit fit, which the replay otherwise integrates into a ramp. Replayed on
 the same runs, the difference fell to 0.57, 1.35 and 1.10 % at tt, ss_cold and ff_hot.
+
+Wide shields too close to their neighbours
+------------------------------------------
+
+The first widened summing-node shield (metal 3 from 95.3 to 107.8 um) and metal-4 plate under
+the drops failed DRC in both tools: metal wider than 3 um needs 0.4 um to other metal (met3.3d
+and met4.5b in Magic, m3.3cd and m4.5ab in KLayout), and the shield stood 0.36 um from the lanes
+of columns 3 and 4 and the plate 0.35 um from the drops' via pads
+(``signoff run signoff/int1.toml --only drc,lvs,pex``). The metal-3 shield now spans 95.4 to
+107.7 um and the plate starts 0.45 um above the pads, and the vss strip under the buses stops
+0.45 um short of the tpp bus.

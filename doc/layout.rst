@@ -20,8 +20,8 @@ horizontal metal-1 rails on every device row and as a metal-4/metal-5 grid at th
     +----------------------------------------------------------+
     |  D  D  D  D  D  D  D  D  D          dummy ring           |
     |  D  Sp Sp Sn Sn Fp Fn Fn D          row 0                |
-    |  D  Fp Fp Fp Fp Sp Sn Sn D          row 1                |
-    |  D  Fn Fn Fn Fn Sn Sp Sp D          row 2                |
+    |  D  Fp Fp Fp Fp Sp Sp Sn D          row 1                |
+    |  D  Fn Fn Fn Fn Sn Sn Sp D          row 2                |
     |  D  Sn Sn Sp Sp Fn Fp Fp D          row 3                |
     |  D  D  D  D  D  D  D  D  D                               |
     |     k=0 1  2  3 || 4  5  6          one column a unit    |
@@ -40,8 +40,7 @@ Capacitor array
 
 Every capacitor of the array is the same 16.43 um square ``cap_mim_m3_1`` unit (0.55 pF), so
 Cs/Cf = 1 is set by unit count. Column k holds unit pair k (Sp = Cs_p[k], Sn = Cs_n[k]) and
-one Cf unit of each side (Fp, Fn), one in each of the four rows. The rows are chosen so that
-each group has its centroid exactly at the array centre in both directions:
+one Cf unit of each side (Fp, Fn), one in each of the four rows:
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +56,13 @@ each group has its centroid exactly at the array centre in both directions:
    * - Fn
      - 2, 2, 2, 2, 3, 0, 0
 
-- Both sides' Cs and Cf share one centroid, so a linear gradient in either direction leaves
-  Cs/Cf and the p/n balance unchanged, and a quadratic gradient moves Cs against Cf by about
-  0.3 of its curvature.
+- Every group has one unit in each column, so all four share one centroid across the columns.
+- Seven units cannot sit symmetrically in four rows. Sp and Fp average row 10/7 and Sn and Fn
+  row 11/7, so the p groups sit 1/14 of a row pitch above the centre row (1.5) and the n groups
+  1/14 below it. Each side's Cs and Cf still share one centroid, so a linear gradient in either
+  direction leaves Cs/Cf unchanged on both sides. A vertical gradient of g per pitch leaves the
+  p side g/7 away from the n side (14 ppm at 1e-4 a pitch).
+- A quadratic gradient moves Cs against Cf by about 0.3 of its curvature.
 - A DAC unit's two halves share a column and sit symmetric about the centre row, so a
   horizontal gradient moves the pair as one element, which is the error that DWA shapes.
 - A ring of dummy units of the same size and pitch gives every active unit the same
@@ -136,9 +139,9 @@ the top left, clock phases and selects at the bottom, bias and outputs at the ri
 As drawn
 --------
 
-``layout/int1.tcl`` draws the cell in 75,320 um2 (``int1.area_um2``), with 4.55 pF of extracted
-wiring capacitance (``int1.wiring_fF``), from ``signoff run signoff/int1.toml`` on a copy of
-commit 2a4edbd with the OTA widened to its present sizes. It departs from the plan above where the kit's generators or the wiring room asked for
+``layout/int1.tcl`` draws the cell in 75,320 um2 (``int1.area_um2``), with 5.15 pF of extracted
+wiring capacitance (``int1.wiring_fF``), from ``signoff run signoff/int1.toml -j 2`` at commit
+587f44c. It departs from the plan above where the kit's generators or the wiring room asked for
 it:
 
 - The input pairs are two-finger units, each on its own diffusion, ordered A B B A R A B B A,
@@ -151,17 +154,21 @@ it:
 - The resistors (series bars of ``res_high_po_0p35``) form a block right of the OTA, and the
   three decoupling devices a row under the clock channel.
 - The p-tap guard ring surrounds the NMOS rows only. The PMOS rows have an n-tap rail each.
+  The three NMOS row rails run out to the ring's strips in p+, local interconnect and metal 1,
+  so the ring reaches vss through metal. LVS cannot see this, because Magic merges the ring's
+  taps into the substrate node, so ``tests/test_int1_gds.py`` traces the metal of the built GDS
+  with the klayout module and finds the ring's strips and top rail on the vss port's net.
 - Each top plate reaches a metal-5 stripe through via4 in the row gap, because the kit cell's
-  via3 cannot be overlapped. Four stripes a column, one a net, land on metal-4 buses under the
-  bottom dummy row, and the four summing-side nets drop to the OTA on metal 5 through a 12 um
-  channel between columns 3 and 4. A metal-3 vss shield runs under the drops, and a metal-4
-  vss bus separates the p-side and n-side buses. There are no metal-4 guard wires beside the
-  drops.
+  via3 cannot be overlapped. Four stripes a column, one a net, run from the top dummy row down
+  to metal-4 buses under the bottom dummy row, and the four summing-side nets drop to the OTA
+  on metal 5 through a 12 um channel between columns 3 and 4. A vss metal-4 bus separates the
+  p-side and n-side buses, and a vss metal-4 strip runs under all four. There are no metal-4
+  guard wires beside the drops. The shields under them are described below.
 - The bottom plates leave through a metal-3 tab on the right of each unit onto metal-2 wires in
-  the gap. The Cf bottom plates run up to x1p and x1n buses above the array and down the right
-  edge of the cell.
+  the gap. The Cs wires run the whole height of the gap, and the Cf wires run from their unit
+  up to x1p and x1n buses above the array and down the right edge of the cell.
 - vrefp and vrefn are metal-2 tracks in the switch channel. The clock and reference tracks
-  cross the summing-node channel on metal 2, under the metal-3 shield.
+  cross the summing-node channel on metal 2, under the shields.
 - The 20 um p2e NMOS is two single-finger 10 um devices, because the generator alternates gate
   contacts on multi-finger devices of L = 0.15 um. The 40 um PMOS is four 10 um fingers.
 - Only the OTA rows carry MOS dummies.
@@ -178,5 +185,178 @@ it:
 The first drawing read 143.3 ns of extracted settling at ss_cold. Pulling the x1p and x1n
 wires apart and putting a vss bus between the p-side and n-side top-plate buses cut the x1p to
 x1n coupling from 89 fF to 38 fF and the sump to tpn coupling from 71 fF to 32 fF, and the
-settling to 139.4 ns. With the OTA widened 20 % at the same current density it reads
-119.6 ns at ss_cold.
+settling to 139.4 ns. With the OTA widened 20 % at the same current density it read
+119.6 ns at ss_cold, and with the unit shields below it reads 123.5 ns.
+
+Unit weights
+------------
+
+The weight of a unit pair is the differential charge that its two bottom plates put into the
+summing nodes. ``int1_units`` holds every top-plate net, both outputs and every bottom plate of
+the extracted ``int1`` at vcm, drives one pair at a time with 1 V differential at 1 MHz, and
+takes the charge from the currents of the sources on ``tpp``, ``sump``, ``tpn`` and ``sumn``,
+since in p2 each top plate and its summing node are one node. It prints the seven weights and
+``int1_units.spread_ppm``, their largest deviation from the mean. The row ``int1_units`` allows
+100 ppm, against a random sigma of about 200 ppm for a unit pair in the kit. It is judged at tt
+only, because the wiring capacitances come from one extraction at every corner and the corners
+scale the MIM units alike, so the spread moves only with the small ratio of wiring to MIM
+capacitance.
+
+The first drawing gave a unit's weight three terms that changed from column to column:
+
+- Each unit's metal-4 bottom-plate strip faced the next column's metal-4 top plate 6 um away
+  with nothing between them, so a weight depended on the net of its right neighbour.
+- Each stripe ran only from its own unit down, so it crossed the row gaps of the units below
+  it and not of those above.
+- The tpp and tpn drops span x 96.2 to 107.4 um and the metal-3 shield under them spanned
+  97.5 to 106.5 um, so a third of their metal 5 over the switch row saw the clock, reference and
+  input tracks and the lines of columns 3 and 4.
+
+The drawing now has these changes:
+
+- A vss wire on metal 4 (2 um) and on metal 5 (4 um) runs down every column gap, between each
+  unit's bottom-plate strip and the next top plate, and lands on the metal-3 links of the dummy
+  rows. Columns 3 and 4 each have their own beside the summing-node channel, so every unit has
+  a shield at the same place on both sides.
+- Every stripe runs from the top dummy row to its bus, with a via4 pad in every row gap next
+  to a unit. A unit's own metal-4 lead meets its stripe's pad in the gap above it.
+- The Cs bottom-plate wires run the whole height of their gap (above).
+- The buses run from x 5 to 181.2 um, so the bottom-plate leads of column 6 lie under them as
+  those of the other columns do. They ended at 175 um.
+- Over the switch row, the metal-3 shield under the drops spans 95.4 to 107.7 um, as far as the
+  nearest lanes of columns 3 and 4 allow. A vss metal-4 plate from 86 to 118 um lies between
+  the drops and every wire below, and the vss strip under the buses keeps the gate and
+  reference lines at the top of the switch row away from the tpp bus.
+- The dummy units tie their two plates at mid-height, clear of the stripes' via pads.
+
+``signoff sim signoff/field_ear.toml int1_units --corner tt -j 2`` gives these deviations from
+the mean weight (1149.3 fF before, 1148.7 fF after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - spread_ppm
+   * - commit 141b42e
+     - +551
+     - -259
+     - +220
+     - -224
+     - +411
+     - -598
+     - -102
+     - 597.9
+   * - commit 587f44c
+     - +25
+     - +34
+     - -19
+     - -10
+     - -1
+     - -45
+     - +16
+     - 44.8
+
+The summing-node coupling of the lines that move in every cycle, from the extracted netlist
+(``signoff extract signoff/int1.toml int1``), in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - tpp, 141b42e
+     - tpn, 141b42e
+     - tpp, 587f44c
+     - tpn, 587f44c
+   * - p1
+     - 0.149
+     - 0.042
+     - 0.033
+     - 0.000
+   * - p2
+     - 0.031
+     - 0.054
+     - 0.000
+     - 0.019
+   * - vrefn
+     - 0.168
+     - 0.026
+     - 0.016
+     - 0.000
+   * - inp
+     - 0.066
+     - 0.162
+     - 0.010
+     - 0.008
+   * - inn
+     - 0.234
+     - 0.015
+     - 0.017
+     - 0.000
+   * - gnn3
+     - 0.063
+     - 0.000
+     - 0.003
+     - 0.000
+   * - gpp4
+     - 0.000
+     - 0.034
+     - 0.000
+     - 0.000
+
+The shields cost settling time. Every stripe now passes over all four units of its column, so
+the p-side and n-side summing nets couple more (sump to tpn from 32.5 to 58.4 fF, sumn to tpp
+from 34.7 to 62.0 fF), and the shields add capacitance to vss (tpp from 82 to 152 fF). The
+extracted wiring grew from 4.55 to 5.15 pF. The table gives ``signoff run signoff/int1.toml``
+in the CI run of commit 5fcda3a, whose layout script is that of 141b42e, and
+``signoff run signoff/int1.toml -j 2`` at commit 587f44c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, 141b42e
+     - ss_cold, 141b42e
+     - ff_hot, 141b42e
+     - tt, 587f44c
+     - ss_cold, 587f44c
+     - ff_hot, 587f44c
+   * - int1_settle (ns)
+     - 108.5
+     - 119.6
+     - 107.9
+     - 113.4
+     - 123.5
+     - 113.4
+   * - int1_settle_fine (ns)
+     - 138.5
+     - 155.6
+     - 139.9
+     - 145.4
+     - 161.5
+     - 147.4
+
+MIM plates in the extraction
+----------------------------
+
+Magic's sky130A extraction counts the metal-4 top plate of every MIM unit again against the
+unit's own metal-3 bottom plate, as 84.03 aF/um2 of metal 4 over metal 3 and its fringe. The
+rules put the capm layer on a plane of its own (cap1), outside the metal-3 to metal-4 stack, so
+it shields nothing, although in the device capm lies between the two and is tied to metal 4.
+The kit's model of ``cap_mim_m3_1`` is already the whole area capacitance of the unit. In the
+extracted netlist every 16.43 um unit carries 25.0 fF between its plate nets (``bp0`` to ``tpp``,
+for example), and the seven Cf units give 175 fF from ``sump`` to ``x1p``. That is 4.5 % of a
+unit and 0.73 pF in the cell, counting the CMFB capacitors. Cs and Cf grow alike, so Cs/Cf and
+the unit weights keep their ratios, but the OTA drives the extra load.
+
+With the capacitance between the two plate nets of every MIM taken out of the extracted netlist
+of commit 587f44c, ``int1_settle`` reads 111.1 ns at tt and 121.4 ns at ss_cold (143.1 and
+157.4 ns to 0.01 %), against 113.4 and 123.5 ns (145.4 and 161.5 ns) with it. The signed-off
+settling figures are therefore pessimistic by about 2 ns. The run used a configuration of its
+own with ``extracted`` set to the edited netlist, outside the project.
