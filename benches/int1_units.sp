@@ -8,6 +8,7 @@ vrefn vrefn 0 {vcm}
 vinp inp 0 {vcm}
 vinn inn 0 {vcm}
 ibias ibias 0 2u
+* OTA2 bias input, the diode of the other benches
 xmo iota2 iota2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PHASES
