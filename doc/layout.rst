@@ -159,8 +159,8 @@ it:
   taps into the substrate node, so ``tests/test_int1_gds.py`` traces the metal of the built GDS
   with the klayout module and finds the ring's strips and top rail on the vss port's net.
 - Each top plate reaches a metal-5 stripe through via4 in the row gap, because the kit cell's
-  via3 cannot be overlapped. Four stripes a column, one a net, run from the top dummy row down
-  to metal-4 buses under the bottom dummy row, and the four summing-side nets drop to the OTA
+  via3 cannot be overlapped. Four stripes a column, one a net, run from the row gap above row 0
+  down to metal-4 buses under the bottom dummy row, and the four summing-side nets drop to the OTA
   on metal 5 through a 12 um channel between columns 3 and 4. A vss metal-4 bus separates the
   p-side and n-side buses, and a vss metal-4 strip runs under all four. There are no metal-4
   guard wires beside the drops. The shields under them are described below.
@@ -214,12 +214,12 @@ The first drawing gave a unit's weight three terms that changed from column to c
 
 The drawing now has these changes:
 
-- A vss wire on metal 4 (2 um) and on metal 5 (4 um) runs down every column gap, between each
+- A vss wire on metal 4 and on metal 5 (2 um each) runs down every column gap, between each
   unit's bottom-plate strip and the next top plate, and lands on the metal-3 links of the dummy
   rows. Columns 3 and 4 each have their own beside the summing-node channel, so every unit has
   a shield at the same place on both sides.
-- Every stripe runs from the top dummy row to its bus, with a via4 pad in every row gap next
-  to a unit. A unit's own metal-4 lead meets its stripe's pad in the gap above it.
+- Every stripe runs from the row gap above row 0 to its bus, with a via4 pad in every row gap
+  next to a unit. A unit's own metal-4 lead meets its stripe's pad in the gap above it.
 - The Cs bottom-plate wires run the whole height of their gap (above).
 - The buses run from x 5 to 181.2 um, so the bottom-plate leads of column 6 lie under them as
   those of the other columns do. They ended at 175 um.

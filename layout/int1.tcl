@@ -879,7 +879,7 @@ foreach {group rowlist} $rows {
 dict for {net yb} $bus {m4 5.0 $yb 181.2 $yb 1.3}
 
 # STRIPES
-# Every column carries all four stripes from the top dummy row down to the buses, with a via
+# Every column carries all four stripes from the gap above row 0 down to the buses, with a via
 # pad in every row gap next to a unit. Each unit then sees the same m5 above it and in the gaps
 # either side, whichever row it stands in.
 foreach X $colx {
@@ -887,7 +887,7 @@ foreach X $colx {
         set xs [expr {$X + $dx}]
         set yb [dict get $bus $net]
         v4 $xs $yb
-        wire m5 $xs $yb $xs [rowy -1] 1.6
+        wire m5 $xs $yb $xs [expr {[rowy 0] + 9.5}] 1.6
         foreach r {0 1 2 3 4} {v4 $xs [expr {[rowy $r] + 9.5}]}
     }
 }
@@ -899,7 +899,7 @@ foreach X $colx {
 # the dummy rows.
 foreach xg {0.6 24.6 48.6 72.6 96.6 108.6 132.6 156.6 180.6} {
     wire m4 $xg [rowy 4] $xg [rowy -1] 2.0
-    wire m5 $xg [rowy 4] $xg [rowy -1] 4.0
+    wire m5 $xg [rowy 4] $xg [rowy -1] 2.0
     foreach Y [list [rowy 4] [rowy -1]] {
         v3 [expr {$xg - 0.5}] $Y
         v3 [expr {$xg + 0.5}] $Y
