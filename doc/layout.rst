@@ -139,9 +139,9 @@ the top left, clock phases and selects at the bottom, bias and outputs at the ri
 As drawn
 --------
 
-``layout/int1.tcl`` draws the cell in 75,320 um2 (``int1.area_um2``), with 5.15 pF of extracted
+``layout/int1.tcl`` draws the cell in 75,320 um2 (``int1.area_um2``), with 5.03 pF of extracted
 wiring capacitance (``int1.wiring_fF``), from ``signoff run signoff/int1.toml -j 2`` at commit
-587f44c. It departs from the plan above where the kit's generators or the wiring room asked for
+05d5de5. It departs from the plan above where the kit's generators or the wiring room asked for
 it:
 
 - The input pairs are two-finger units, each on its own diffusion, ordered A B B A R A B B A,
@@ -186,7 +186,7 @@ The first drawing read 143.3 ns of extracted settling at ss_cold. Pulling the x1
 wires apart and putting a vss bus between the p-side and n-side top-plate buses cut the x1p to
 x1n coupling from 89 fF to 38 fF and the sump to tpn coupling from 71 fF to 32 fF, and the
 settling to 139.4 ns. With the OTA widened 20 % at the same current density it read
-119.6 ns at ss_cold, and with the unit shields below it reads 123.5 ns.
+119.6 ns at ss_cold, and with the unit shields below it reads 123.4 ns.
 
 Unit weights
 ------------
@@ -230,7 +230,7 @@ The drawing now has these changes:
 - The dummy units tie their two plates at mid-height, clear of the stripes' via pads.
 
 ``signoff sim signoff/field_ear.toml int1_units --corner tt -j 2`` gives these deviations from
-the mean weight (1149.3 fF before, 1148.7 fF after):
+the mean weight (1149.3 fF before, 1148.8 fF after):
 
 .. list-table::
    :header-rows: 1
@@ -253,15 +253,15 @@ the mean weight (1149.3 fF before, 1148.7 fF after):
      - -598
      - -102
      - 597.9
-   * - commit 587f44c
-     - +25
-     - +34
-     - -19
-     - -10
-     - -1
-     - -45
-     - +16
-     - 44.8
+   * - commit 05d5de5
+     - +29
+     - +29
+     - -15
+     - -6
+     - +2
+     - -50
+     - +11
+     - 49.7
 
 The summing-node coupling of the lines that move in every cycle, from the extracted netlist
 (``signoff extract signoff/int1.toml int1``), in fF:
@@ -272,8 +272,8 @@ The summing-node coupling of the lines that move in every cycle, from the extrac
    * - Net
      - tpp, 141b42e
      - tpn, 141b42e
-     - tpp, 587f44c
-     - tpn, 587f44c
+     - tpp, 05d5de5
+     - tpn, 05d5de5
    * - p1
      - 0.149
      - 0.042
@@ -312,10 +312,10 @@ The summing-node coupling of the lines that move in every cycle, from the extrac
 
 The shields cost settling time. Every stripe now passes over all four units of its column, so
 the p-side and n-side summing nets couple more (sump to tpn from 32.5 to 58.4 fF, sumn to tpp
-from 34.7 to 62.0 fF), and the shields add capacitance to vss (tpp from 82 to 152 fF). The
-extracted wiring grew from 4.55 to 5.15 pF. The table gives ``signoff run signoff/int1.toml``
+from 34.7 to 61.9 fF), and the shields add capacitance to vss (tpp from 82 to 120 fF). The
+extracted wiring grew from 4.55 to 5.03 pF. The table gives ``signoff run signoff/int1.toml``
 in the CI run of commit 5fcda3a, whose layout script is that of 141b42e, and
-``signoff run signoff/int1.toml -j 2`` at commit 587f44c:
+``signoff run signoff/int1.toml -j 2`` at commit 05d5de5:
 
 .. list-table::
    :header-rows: 1
@@ -324,23 +324,23 @@ in the CI run of commit 5fcda3a, whose layout script is that of 141b42e, and
      - tt, 141b42e
      - ss_cold, 141b42e
      - ff_hot, 141b42e
-     - tt, 587f44c
-     - ss_cold, 587f44c
-     - ff_hot, 587f44c
+     - tt, 05d5de5
+     - ss_cold, 05d5de5
+     - ff_hot, 05d5de5
    * - int1_settle (ns)
      - 108.5
      - 119.6
      - 107.9
-     - 113.4
-     - 123.5
+     - 113.3
+     - 123.4
      - 113.4
    * - int1_settle_fine (ns)
      - 138.5
      - 155.6
      - 139.9
+     - 145.3
+     - 159.4
      - 145.4
-     - 161.5
-     - 147.4
 
 MIM plates in the extraction
 ----------------------------
@@ -356,7 +356,7 @@ unit and 0.73 pF in the cell, counting the CMFB capacitors. Cs and Cf grow alike
 the unit weights keep their ratios, but the OTA drives the extra load.
 
 With the capacitance between the two plate nets of every MIM taken out of the extracted netlist
-of commit 587f44c, ``int1_settle`` reads 111.1 ns at tt and 121.4 ns at ss_cold (143.1 and
-157.4 ns to 0.01 %), against 113.4 and 123.5 ns (145.4 and 161.5 ns) with it. The signed-off
-settling figures are therefore pessimistic by about 2 ns. The run used a configuration of its
+of commit 05d5de5, ``int1_settle`` reads 109.1 ns at tt and 121.2 ns at ss_cold (141.1 and
+157.2 ns to 0.01 %), against 113.3 and 123.4 ns (145.3 and 159.4 ns) with it. The signed-off
+settling figures are therefore pessimistic by 2 to 4 ns. The run used a configuration of its
 own with ``extracted`` set to the edited netlist, outside the project.
