@@ -1,13 +1,41 @@
-* quantizer transitions on a slow ramp of U through the adder
+* quantizer transitions on slow ramps of U through the adder
 
 .include $ROOT/cells/quantizer.spice
 
 .param tper = {1/fclk}
-.param cycles = 300
 .param span = 0.97                     ; ramp end, FS
-.param tramp = {cycles*tper}
-.param tstop = {tramp + 2*tper}
+.param pitch = {2*span/300}             ; FS a cycle, the grid of a 300-cycle ramp
+.param half = 13                       ; decisions each side of the one nearest a transition
+.param width = {2*half + 1}
+.param lead = 2
+.param tstop = {(lead + 7*width + 1)*tper}
 .param vcmo = 0.85                     ; first integrator output common mode
+
+* WINDOWS
+* grid points nearest the ideal transitions (2j - 8)/7 FS, on u = -span + (g + 0.5) pitch
+.param g1 = {floor((span - 6/7)/pitch)}
+.param g2 = {floor((span - 4/7)/pitch)}
+.param g3 = {floor((span - 2/7)/pitch)}
+.param g4 = {floor(span/pitch)}
+.param g5 = {floor((span + 2/7)/pitch)}
+.param g6 = {floor((span + 4/7)/pitch)}
+.param g7 = {floor((span + 6/7)/pitch)}
+.param a1 = {-span + (g1 - half)*pitch}
+.param a2 = {-span + (g2 - half)*pitch}
+.param a3 = {-span + (g3 - half)*pitch}
+.param a4 = {-span + (g4 - half)*pitch}
+.param a5 = {-span + (g5 - half)*pitch}
+.param a6 = {-span + (g6 - half)*pitch}
+.param a7 = {-span + (g7 - half)*pitch}
+.param tend1 = {(lead + width)*tper}
+.param tend2 = {(lead + 2*width)*tper}
+.param tend3 = {(lead + 3*width)*tper}
+.param tend4 = {(lead + 4*width)*tper}
+.param tend5 = {(lead + 5*width)*tper}
+.param tend6 = {(lead + 6*width)*tper}
+.param tend7 = {(lead + 7*width)*tper}
+.param ramp = {width*pitch}
+.param jump = 1n
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -22,9 +50,26 @@ vcmo cmosrc 0 {vcmo}
 rcmo cmosrc cmo 10
 
 * INPUT RAMP
-* U rises from -span to +span FS over the run, 500 Ohm a side
-vup upsrc cm pwl(0 {-span*vref/2} {2*tper} {-span*vref/2} {tstop} {span*vref/2})
-vun unsrc cm pwl(0 {span*vref/2} {2*tper} {span*vref/2} {tstop} {-span*vref/2})
+* U rises through a window of 27 cycles round each ideal transition, on the steps and
+* decision points of a 300-cycle ramp from -span to +span FS, and jumps between windows at
+* the clock edge, before p1. A transition more than 0.3 LSB from its place falls between two
+* windows, and tools/transitions.py reports it. 500 Ohm a side.
+vup upsrc cm pwl(0 {-span*vref/2} {lead*tper} {-span*vref/2}
++ {lead*tper + jump} {a1*vref/2} {tend1} {(a1 + ramp)*vref/2}
++ {tend1 + jump} {a2*vref/2} {tend2} {(a2 + ramp)*vref/2}
++ {tend2 + jump} {a3*vref/2} {tend3} {(a3 + ramp)*vref/2}
++ {tend3 + jump} {a4*vref/2} {tend4} {(a4 + ramp)*vref/2}
++ {tend4 + jump} {a5*vref/2} {tend5} {(a5 + ramp)*vref/2}
++ {tend5 + jump} {a6*vref/2} {tend6} {(a6 + ramp)*vref/2}
++ {tend6 + jump} {a7*vref/2} {tend7} {(a7 + ramp)*vref/2})
+vun unsrc cm pwl(0 {span*vref/2} {lead*tper} {span*vref/2}
++ {lead*tper + jump} {-a1*vref/2} {tend1} {-(a1 + ramp)*vref/2}
++ {tend1 + jump} {-a2*vref/2} {tend2} {-(a2 + ramp)*vref/2}
++ {tend2 + jump} {-a3*vref/2} {tend3} {-(a3 + ramp)*vref/2}
++ {tend3 + jump} {-a4*vref/2} {tend4} {-(a4 + ramp)*vref/2}
++ {tend4 + jump} {-a5*vref/2} {tend5} {-(a5 + ramp)*vref/2}
++ {tend5 + jump} {-a6*vref/2} {tend6} {-(a6 + ramp)*vref/2}
++ {tend6 + jump} {-a7*vref/2} {tend7} {-(a7 + ramp)*vref/2})
 rup upsrc up 500
 run unsrc un 500
 

@@ -26,6 +26,25 @@ def record(thresholds, attenuation=0.27):
     return data
 
 
+def windowed(thresholds, half=13, pitch=2 * SPAN / 300):
+    """Record of the testbench's windowed ramp: two lead cycles, then 2 half + 1 cycles round
+    each ideal transition, U held through each cycle."""
+    centres = np.floor((SPAN + IDEAL) / pitch)
+    cycles = [-SPAN, -SPAN] + [-SPAN + (centre + offset + 0.5) * pitch
+                               for centre in centres for offset in range(-half, half + 1)]
+    cycles.append(cycles[-1])
+    u = np.repeat(np.array(cycles), SAMPLES) * FULL_SCALE
+    position = np.arange(len(u))
+    lat = np.where(position % SAMPLES >= 8, 1.8, 0.0)
+    decided = np.zeros((7, len(u)))
+    for start in range(8, len(u), SAMPLES):
+        bits = u[start - 1] / FULL_SCALE > np.asarray(thresholds)
+        decided[:, start:start + SAMPLES] = bits[:, None] * 1.8
+    data = {"u": u, "y": 0.25 * u, "lat": lat}
+    data.update({f"q{j}": decided[j - 1] for j in range(1, 8)})
+    return data
+
+
 def write(path, data):
     names = ["time"] + list(data)
     rows = np.column_stack([np.arange(len(data["u"])) * 20e-9] + [data[name] for name in data])
@@ -111,3 +130,23 @@ def test_record_without_decisions_fails():
     data["lat"] = np.zeros_like(data["lat"])
     with pytest.raises(ValueError, match="lat"):
         figures(data)
+
+
+def test_windows_find_the_transitions_of_a_full_ramp():
+    thresholds = IDEAL + np.array([0.1, -0.2, 0.05, 0.0, 0.15, -0.25, 0.2]) * LSB
+    full, _, full_worst, _, _ = figures(record(thresholds))
+    points, _, worst, attenuation, found = figures(windowed(thresholds))
+    assert all(found)
+    assert np.allclose(points, full, atol=2 * SPAN / 300)
+    assert worst == pytest.approx(full_worst, abs=0.025)
+    assert attenuation == pytest.approx(0.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift", [0.32, -0.32, 0.6])
+def test_transition_outside_its_window_is_reported(shift):
+    thresholds = IDEAL.copy()
+    thresholds[6] += shift * LSB
+    _, _, worst, _, found = figures(windowed(thresholds))
+    assert not found[6]
+    assert all(found[:6])
+    assert worst > 0.25

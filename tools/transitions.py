@@ -56,14 +56,19 @@ def decisions(record):
 
 
 def transition(u, bits):
-    """Input at which one comparator turns, from the count of its zeros over the ramp."""
+    """Input at which one comparator turns, from the count of its zeros over the ramp.
+
+    The ramp may run in windows. A turn that falls in a gap between two windows is placed at
+    the gap's middle and marked as not found."""
     order = np.sort(u)
     zeros = int(np.count_nonzero(~bits))
     if zeros == 0:
         return order[0], False
     if zeros == len(order):
         return order[-1], False
-    return (order[zeros - 1] + order[zeros]) / 2, True
+    pitch = np.median(np.diff(order))
+    inside = order[zeros] - order[zeros - 1] <= 1.5 * pitch
+    return (order[zeros - 1] + order[zeros]) / 2, bool(inside)
 
 
 def figures(record):
@@ -90,7 +95,7 @@ def main():
 
     for j, (point, seen) in enumerate(zip(points, found), start=1):
         if not seen:
-            print(f"transitions: comparator {j} never turns inside the ramp", file=sys.stderr)
+            print(f"transitions: comparator {j} turns outside the ramp's windows", file=sys.stderr)
         print(f"t{j} = {point:.5f}")
     print(f"gain = {gain:.5f}")
     print(f"worst_lsb = {worst:.5f}")
