@@ -5,19 +5,28 @@
 * when inp - inn = refp - refn, whatever the device law or the swing. The
 * preamplifier stays biased through lat, so the gates present a constant load
 * to Y and the taps and the latch kickback stays off them.
-xsp da inp cs vss sky130_fd_pr__nfet_01v8 w=6 l=0.8 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 4.8 um2 a device, 3.4 mV sigma for four
-xsn db inn cs vss sky130_fd_pr__nfet_01v8 w=6 l=0.8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrp db refp cs vss sky130_fd_pr__nfet_01v8 w=6 l=0.8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrn da refn cs vss sky130_fd_pr__nfet_01v8 w=6 l=0.8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsp na inp cs vss sky130_fd_pr__nfet_01v8 w=9 l=0.8 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 7.2 um2 a device, 2.7 mV sigma for four
+xsn nb inn cs vss sky130_fd_pr__nfet_01v8 w=9 l=0.8 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xrp nb refp cs vss sky130_fd_pr__nfet_01v8 w=9 l=0.8 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xrn na refn cs vss sky130_fd_pr__nfet_01v8 w=9 l=0.8 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xtail cs vss vss sky130_fd_pr__res_high_po_0p35 l=268.7 ; 251 kOhm, 1.5 uA
-xloada vdd da vss sky130_fd_pr__res_high_po_0p35 l=1073 ; 1 MOhm, gain 7 to 10, latch input near 1 V
-xloadb vdd db vss sky130_fd_pr__res_high_po_0p35 l=1073
+
+* CASCODES
+* Gates on vdd hold the pair drains at vdd less a Vgs, so the load swing no longer
+* reaches Y through the pairs' gate-drain capacitance. Without them the
+* attenuation fell 1 % from 1.8 V to 1.62 V and each preamplifier swing pulled Y.
+xca da vdd na vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.8 V Vgs with body effect
+xcb db vdd nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LOADS
+xloada vdd da vss sky130_fd_pr__res_high_po_0p35 l=750.7 ; 700 kOhm, under 0.65 V drop keeps the cascodes saturated at ff_hot and 1.62 V
+xloadb vdd db vss sky130_fd_pr__res_high_po_0p35 l=750.7
 
 * LATCH
 * db above da, that is inp - inn above refp - refn, sets q
 xtl sl lat vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp dp db sl vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 mV behind the gain
-xln dn da sl vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp dp db sl vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 mV sigma, under 1 mV behind a gain of 6
+xln dn da sl vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlnp on op dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlnn op on dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpp on op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58

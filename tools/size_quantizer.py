@@ -17,14 +17,16 @@ LEVELS = 7
 C_UNIT = 0.2e-12           # adder capacitor a side and input
 C_WIRE = 10e-15            # estimated wire load on yp and yn
 LADDER_CURRENT = 5e-6
-ATTENUATION = 0.2477       # Y over U at tt, from the quantizer testbench
+ATTENUATION = 0.2416       # Y over U at tt, from the quantizer testbench
+TAP_ATTENUATION = 0.2477   # the taps' scale, which centres the outer transitions over the corners
 
 # COMPARATOR CHOICES
-OFFSET_BUDGET = 3.6e-3     # preamplifier share of the 5 mV sigma target
-PAIR = ("nfet_01v8", 6.0, 0.8)           # device, W, L of each of the four preamplifier inputs
-LATCH_PAIR = ("nfet_01v8", 4.0, 0.3)
+OFFSET_BUDGET = 3.0e-3     # preamplifier share of the flash's 3.4 mV sigma
+PAIR = ("nfet_01v8", 9.0, 0.8)           # device, W, L of each of the four preamplifier inputs
+CASCODE = ("nfet_01v8", 1.0, 1.0)
+LATCH_PAIR = ("nfet_01v8", 8.0, 0.3)
 TAIL_CURRENT = 1.5e-6
-LOAD_DROP = 0.75           # V across each load resistor at balance
+LOAD_DROP = 0.525          # V across each load resistor at balance, tt
 
 # RES_HIGH_PO, AS MODELLED BY THE KIT
 SHEET = 325.0              # Ohm per square, body
@@ -99,6 +101,14 @@ def main():
         print(f"  {corner}: {TAIL_CURRENT / 4 * 1e9:.0f} nA a device (table L = {table_length}), gm/ID = {row['gm_id']:.1f},"
               f" vgs = {row['vgs']:.3f} V, gain into {load / 1e6:.2f} MOhm = {gains[corner]:.1f}")
 
+    # CASCODES
+    # The table has the source on ground, so the body effect at a source near 1 V is not in it.
+    device, width, length = CASCODE
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        row, table_length = at_current(corner, device, length, TAIL_CURRENT / 2 / width)
+        print(f"cascode at {corner}: {device} W = {width} L = {length} um, vgs = {row['vgs']:.3f} V at zero body bias;"
+              f" the load may drop up to vgs less {row['vdsat']:.3f} V before the cascode leaves saturation")
+
     # PREAMPLIFIER RESISTORS
     row, _ = at_current("tt", device, length, density)
     tail = (VCM - row["vgs"]) / TAIL_CURRENT
@@ -134,7 +144,7 @@ def main():
               f" tau {tau * 1e9:.2f} ns against the 139 ns p1 window")
 
     # LADDER
-    step = ATTENUATION * 2 / (2 * LEVELS) * FULL_SCALE
+    step = TAP_ATTENUATION * 2 / (2 * LEVELS) * FULL_SCALE
     total_resistance = FULL_SCALE / LADDER_CURRENT
     end_units = (FULL_SCALE / 2 - 3 * step) / step
     unit = total_resistance / (6 + 2 * end_units)
