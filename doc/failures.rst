@@ -188,3 +188,121 @@ some cycles, and the replay, which has no feedback, kept each such error: X1 rms
 states are now read 10 ns before the edge, and the model also takes the first integrator's
 offset a cycle from its unit fit, which the replay otherwise integrates into a ramp. Replayed on
 the same runs, the difference fell to 0.57, 1.35 and 1.10 % at tt, ss_cold and ff_hot.
+
+Flash transitions under mismatch and at low supply
+--------------------------------------------------
+
+Two project rows on the flash missed with the first comparator. The mean plus three sigma of
+10 mismatch draws of the worst transition read 0.2849 LSB at tt against 0.25, and the worst
+transition at ff_hot and 1.62 V read 0.2592 LSB.
+
+**Budget.** The ladder moves a comparator threshold by two segments, 63.7 mV differential, for
+each LSB at U (2/7 FS times the taps' scale of 0.2477), so LSB/4 is 15.9 mV at the comparator
+inputs. The mismatch row takes the worst of seven transitions in each draw. For seven Gaussian
+transitions with the sigma ratios given below and the nominal errors at tt (0.035 LSB at the
+outer ones), the population's mean plus three sigma of that worst value is about 3.3 times the
+outer sigma, so the outer transitions may scatter by 0.075 LSB (4.8 mV) and the middle
+comparator, the one that ``comp_offset`` measures, by 3.4 mV. This is the project row
+``comp_offset_flash``. With 10 draws the estimate itself spreads: at exactly this sigma it lies
+between 0.20 and 0.30 LSB in 80 % of sets of draws, so the fixed-seed row passes such a design
+only about half the time. The ladder adds 1.1 mV (0.017 LSB) at the outer
+comparators from the kit's body and head matching of res_high_po, and nothing at the middle
+one, whose two taps are one node. An outer transition lies 3 LSB from the middle, so a relative
+error e between the attenuation and the taps' scale moves it by 3e LSB. With no other error
+the attenuation must stay between -7.7 % and +9 % of the taps' scale; to leave 0.05 LSB for
+the comparators' own nominal errors, within about -6 % and +7 %.
+
+**Why the outer transitions scatter more.** The signal and reference pairs of the preamplifier
+share one source. At the outer taps the gate on Y's high side and the high tap sit 95 mV
+(about 2.6 nUt) above the other two gates, so these two devices carry nearly all the current and
+set the balance alone. Their offset is that of one pair of single devices, about 1.4 times that
+of all four devices at the middle tap. The gm/ID tables give ratios of 1.40, 1.35 and 1.17 for
+the comparators 3, 2 and 1 LSB from the middle. The same exponential law makes the outer
+thresholds sensitive to a difference between the common modes of Y and the ladder: the
+threshold in Y moves by -2 tanh(t / 2nUt) times that difference, about -2 at the outer taps.
+
+**Cause of the low-supply miss.** A copy of the quantizer testbench with U ramped slowly through
+the seventh transition, saved at 0.5 ns, showed that Y does not stay at its capacitive value
+through p1. It follows the preamplifier outputs for about 100 ns, by 11 mV at the seventh
+transition at tt, because the loads' swing reaches the gates through the input devices'
+gate-drain capacitance. That share depends on the drain voltages, so at tt the attenuation fell
+by 1 % from 1.8 V to 1.62 V and the seventh comparator tripped 4 mV later in Y, where Y's common
+mode also stood 2.3 mV lower against the ladder. At ff_hot and 1.62 V the attenuation, 0.234
+against the taps' 0.2477, gave 0.17 LSB of the 0.26 LSB, and Y's common mode, 2.6 mV below the
+ladder's, most of the rest.
+
+**Attempt 1 (commit 2117841).** Each side of the preamplifier got an NMOS cascode with its gate
+on vdd, which holds the pair drains at vdd less a Vgs, so the loads' swing no longer reaches Y.
+The loads went from 1 MOhm to 700 kOhm so that their drop keeps the cascodes saturated at
+ff_hot and 1.62 V. That lowers the preamplifier gain from 7.5 to 10.3 over the corners to 5.4 to
+7.4, and the latch pair was widened from 4 um to 8 um to keep its share under 1 mV. The input
+devices went from W = 6 um to 9 um (7.2 um2 each), which cuts the four-device sigma from 3.3 mV
+to 2.7 mV by the kit's matching constant. Without the Miller share the gate load of a comparator
+fell from about 28 fF to 21 fF a side at W = 6 um (the attenuation at the seventh transition rose
+from 0.249 to 0.264 at tt in the same copy of the testbench), and with W = 9 um the attenuation
+is 0.2416 at tt against 0.2486 before. The ladder was kept, because its taps already centre the outer
+transitions over the corners. The comparator's devices take 2,600 um2 against 3,420 um2 by the
+rules of tools/area.py, because the loads are shorter.
+
+The figures below are from ``signoff sim signoff/field_ear.toml BENCH`` on commit 2117841, with
+the options given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - Attempt 1
+     - Options
+   * - quantizer_transitions_mismatch
+     - 0.2849 LSB
+     - 0.2015 LSB (worst draw 0.163)
+     - ``quantizer --corner tt --samples 10 -j 3``
+   * - quantizer_gain_mismatch
+     - 0.997 to 1.072
+     - 0.960 to 1.053
+     - same run
+   * - quantizer_transitions_low_supply
+     - 0.2592 LSB
+     - 0.1914 LSB
+     - ``quantizer --corner ff_hot --samples 0 -j 3``
+   * - quantizer_transitions (tt, ss_cold, ff_hot)
+     - 0.080, 0.148, 0.033 LSB
+     - 0.035, 0.126, 0.123 LSB
+     - ``quantizer --corner tt,ss_cold,ff_hot --samples 0 -j 3``
+   * - quantizer_gain (tt, ss_cold, ff_hot)
+     - 1.028, 1.049, 0.994
+     - 1.007, 1.036, 0.963
+     - same run
+   * - comp_offset (tt, ss_cold, ff_hot)
+     - 4.29 mV at tt
+     - 3.36, 3.30, 3.52 mV
+     - ``comp_offset --corner tt,ss_cold,ff_hot -j 3``
+   * - comp_decision (tt, ss_cold, ff_hot)
+     - 0.57 ns at tt
+     - 0.61, 0.91, 0.44 ns
+     - same run
+   * - quantizer_transitions at the crossings (ss_hi_cold, ff_lo_hot, ss_cold_rc_low, ff_hot_rc_high)
+     -
+     - 0.126, 0.191, 0.105, 0.148 LSB
+     - ``signoff sim signoff/crossings/crossings.toml quantizer --samples 0 -j 3``
+   * - power (tt)
+     - 223 uW
+     - 224.2 uW
+     - ``power --corner tt -j 1``
+   * - model_sndr, model_dwa (ff_hot, 3 draws)
+     - 87.98 to 89.37 dB, 4.80 dB
+     - 89.15 to 89.58 dB, 4.95 dB
+     - ``model --corner ff_hot -j 2``
+
+**Testbench.** The quantizer testbench used to ramp U over 300 cycles from -0.97 to +0.97 FS,
+and most of those cycles lie where no transition can be. It now ramps through seven windows of
+27 cycles, one round each ideal transition (+-0.3 LSB), on exactly the decision points of the old
+ramp, so the resolution stays 0.023 LSB. A transition outside its window falls in a gap between
+windows, and tools/transitions.py places it at the gap's middle and reports it, so such a figure
+always exceeds LSB/4. On the first comparator the nominal runs at tt and at tt and 1.62 V gave
+the same seven transitions to 1e-5 FS and the same figures (worst 0.0803 and 0.0309 LSB), in
+135 s of CPU against 204 s (``/usr/bin/time signoff sim signoff/field_ear.toml quantizer --corner
+tt --samples 0 -j 3`` on commits 141b42e and 4c6b042). The 10-draw run of attempt 1, with its
+nominal and 1.62 V runs, took 16.9 CPU min and 5.8 min wall at -j 3 on an otherwise lightly
+loaded machine.
