@@ -295,6 +295,15 @@ the options given.
      - 89.15 to 89.58 dB, 4.95 dB
      - ``model --corner ff_hot -j 2``
 
+**Attempt 2 (not kept).** The input devices' four-device sigma is 2.7 mV by the kit's constant,
+but ``comp_offset`` reads 3.36 mV at tt, and a run with all six latch devices nine times as wide
+had cut the first comparator's 4.29 mV to 4.02 mV. To see whether the cross-coupled pairs of the
+latch made up the rest, their four devices went from W = 2 um to 4 um on commit 2117841.
+``comp_offset --corner tt,ss_cold,ff_hot -j 3`` then read 3.37, 3.31 and 3.53 mV against 3.36,
+3.30 and 3.52 mV, and the decision at ss_cold took 1.03 ns against 0.91 ns, so the change was
+dropped. The input devices' own draws in these 30 seeds lie above the population sigma: from
+W = 6 um to 9 um the offset fell by 0.78, close to the 0.82 that the input pairs alone would give.
+
 **Testbench.** The quantizer testbench used to ramp U over 300 cycles from -0.97 to +0.97 FS,
 and most of those cycles lie where no transition can be. It now ramps through seven windows of
 27 cycles, one round each ideal transition (+-0.3 LSB), on exactly the decision points of the old
@@ -304,5 +313,4 @@ always exceeds LSB/4. On the first comparator the nominal runs at tt and at tt a
 the same seven transitions to 1e-5 FS and the same figures (worst 0.0803 and 0.0309 LSB), in
 135 s of CPU against 204 s (``/usr/bin/time signoff sim signoff/field_ear.toml quantizer --corner
 tt --samples 0 -j 3`` on commits 141b42e and 4c6b042). The 10-draw run of attempt 1, with its
-nominal and 1.62 V runs, took 16.9 CPU min and 5.8 min wall at -j 3 on an otherwise lightly
-loaded machine.
+nominal and 1.62 V runs, took 16.9 CPU min and 5.8 min wall at -j 3.
