@@ -205,8 +205,7 @@ outer sigma, so the outer transitions may scatter by 0.075 LSB (4.8 mV) and the 
 comparator, the one that ``comp_offset`` measures, by 3.4 mV. This is the project row
 ``comp_offset_flash``. With 10 draws the estimate itself spreads: at exactly this sigma it lies
 between 0.20 and 0.30 LSB in 80 % of sets of draws, so the fixed-seed row passes such a design
-only about half the time. The ladder adds 1.1 mV (0.017 LSB) at the outer
-comparators from the kit's body and head matching of res_high_po, and nothing at the middle
+only about half the time. The ladder adds 1.1 mV (0.017 LSB) at the outer comparators from the kit's body and head matching of res_high_po, and nothing at the middle
 one, whose two taps are one node. An outer transition lies 3 LSB from the middle, so a relative
 error e between the attenuation and the taps' scale moves it by 3e LSB. With no other error
 the attenuation must stay between -7.7 % and +9 % of the taps' scale; to leave 0.05 LSB for
@@ -240,12 +239,13 @@ devices went from W = 6 um to 9 um (7.2 um2 each), which cuts the four-device si
 to 2.7 mV by the kit's matching constant. Without the Miller share the gate load of a comparator
 fell from about 28 fF to 21 fF a side at W = 6 um (the attenuation at the seventh transition rose
 from 0.249 to 0.264 at tt in the same copy of the testbench), and with W = 9 um the attenuation
-is 0.2416 at tt against 0.2486 before. The ladder was kept, because its taps already centre the outer
-transitions over the corners. The comparator's devices take 2,600 um2 against 3,420 um2 by the
+is 0.2416 at tt against 0.2486 before. The ladder was kept, because its taps already centre
+the outer transitions over the corners. The comparator's devices take 2,600 um2 against 3,420 um2 by the
 rules of tools/area.py, because the loads are shorter.
 
-The figures below are from ``signoff sim signoff/field_ear.toml BENCH`` on commit 2117841, with
-the options given.
+The figures below are from ``signoff sim signoff/field_ear.toml BENCH`` with the options given,
+on commit 2117841 and, for the column before, on commit 141b42e. The figures before for the
+mismatch rows, power and the model are those of the last CI run, which were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -262,14 +262,14 @@ the options given.
      - 0.997 to 1.072
      - 0.960 to 1.053
      - same run
-   * - quantizer_transitions_low_supply
-     - 0.2592 LSB
-     - 0.1914 LSB
-     - ``quantizer --corner ff_hot --samples 0 -j 3``
    * - quantizer_transitions (tt, ss_cold, ff_hot)
      - 0.080, 0.148, 0.033 LSB
      - 0.035, 0.126, 0.123 LSB
      - ``quantizer --corner tt,ss_cold,ff_hot --samples 0 -j 3``
+   * - quantizer_transitions_low_supply (ff_hot, 1.62 V)
+     - 0.2592 LSB
+     - 0.1914 LSB
+     - same run
    * - quantizer_gain (tt, ss_cold, ff_hot)
      - 1.028, 1.049, 0.994
      - 1.007, 1.036, 0.963
@@ -296,9 +296,10 @@ the options given.
      - ``model --corner ff_hot -j 2``
 
 **Attempt 2 (not kept).** The input devices' four-device sigma is 2.7 mV by the kit's constant,
-but ``comp_offset`` reads 3.36 mV at tt, and a run with all six latch devices nine times as wide
-had cut the first comparator's 4.29 mV to 4.02 mV. To see whether the cross-coupled pairs of the
-latch made up the rest, their four devices went from W = 2 um to 4 um on commit 2117841.
+but ``comp_offset`` reads 3.36 mV at tt, and a run of the first comparator with all six latch
+devices nine times as wide had cut its 4.29 mV to 4.02 mV (that run's decision time found no
+edge, so its offsets were read from the 30 run logs). To see whether the cross-coupled pairs
+of the latch made up the rest, their four devices went from W = 2 um to 4 um on commit 2117841.
 ``comp_offset --corner tt,ss_cold,ff_hot -j 3`` then read 3.37, 3.31 and 3.53 mV against 3.36,
 3.30 and 3.52 mV, and the decision at ss_cold took 1.03 ns against 0.91 ns, so the change was
 dropped. The input devices' own draws in these 30 seeds lie above the population sigma: from
