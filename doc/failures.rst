@@ -313,5 +313,7 @@ windows, and tools/transitions.py places it at the gap's middle and reports it, 
 always exceeds LSB/4. On the first comparator the nominal runs at tt and at tt and 1.62 V gave
 the same seven transitions to 1e-5 FS and the same figures (worst 0.0803 and 0.0309 LSB), in
 135 s of CPU against 204 s (``/usr/bin/time signoff sim signoff/field_ear.toml quantizer --corner
-tt --samples 0 -j 3`` on commits 141b42e and 4c6b042). The 10-draw run of attempt 1, with its
-nominal and 1.62 V runs, took 16.9 CPU min and 5.8 min wall at -j 3.
+tt --samples 0 -j 3`` on commits 141b42e and 4c6b042). On the comparator of attempt 1, the
+10-draw run with its nominal and 1.62 V runs (``quantizer --corner tt --samples 10``) read
+0.2015 LSB and a gain of 0.960 to 1.053 with either testbench, and took 16.9 CPU min with the
+windows against 23.1 CPU min with the old ramp (5.8 min wall at -j 3 and 11.8 min at -j 2).
