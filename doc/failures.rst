@@ -286,6 +286,14 @@ mismatch rows, power and the model are those of the last CI run, which were not 
      -
      - 0.126, 0.191, 0.105, 0.148 LSB
      - ``signoff sim signoff/crossings/crossings.toml quantizer --samples 0 -j 3``
+   * - comp_offset (10 draws) and comp_decision at the same crossings
+     -
+     - 2.50 to 2.79 mV, 0.43 to 0.97 ns
+     - ``signoff sim signoff/crossings/crossings.toml comp_offset -j 3``
+   * - model_agree, agree_code_misses (tt)
+     -
+     - 0.528 %, 0
+     - ``agree --corner tt -j 1``
    * - power (tt)
      - 223 uW
      - 224.2 uW
