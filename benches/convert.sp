@@ -37,7 +37,7 @@ xdut inp inn vrefp vrefn vcm ibias clk rst_n dout2 dout1 dout0 vdd vss field_ear
 * Trapezoidal steps with the KLU solver, and the time-step tolerance of the XSPICE circuit at 2
 * (ngspice sets it to 1 where there are XSPICE devices, against 7 without them): half the CPU of
 * gear at 1, the mean code within one step and X1 within 0.7 mV up to the first code that differs
-* (README, CPU time). reltol, abstol and vntol stay the kit's.
+* (CPU time notes). reltol, abstol and vntol stay the kit's.
 .options method=trap klu xtrtol=2
 
 .save v(dout2) v(dout1) v(dout0) v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)

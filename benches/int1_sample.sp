@@ -74,7 +74,7 @@ cxnb x1nb 0 0.7p
 .save v(p1e) v(xa.bp0) v(xa.bn0) v(xa.bp6) v(xa.bn6) v(xb.bp0) v(xb.bn0) v(xb.bp6) v(xb.bn6)
 + v(xa.tpp) v(xa.tpn) v(xb.tpp) v(xb.tpn)
 * Time steps of at most 0.5 ns: against 0.1 ns, memory_uv moved by at most 0.07 uV over the
-* nine runs and each run took about a third of the time (README, CPU time).
+* nine runs and each run took about a third of the time (CPU time notes).
 .tran 0.5n {10n+2.5*period}
 
 * SECOND SAMPLE

@@ -56,7 +56,7 @@ from their CI form:
 - ``ota1_swing_low_supply`` is left out, because ff_lo_hot is the same case.
 
 ``convert`` and ``power`` are not run at the crossings. One ``convert`` run takes about 14 CPU
-minutes on the extracted first integrator (README, CPU time), and the whole modulator at four
+minutes on the extracted first integrator (CPU time notes), and the whole modulator at four
 crossings and three inputs would cost more than the CI run itself. Conversion at the crossings
 is therefore not shown.
 

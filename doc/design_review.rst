@@ -134,7 +134,7 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
        trapezoidal steps with KLU and the XSPICE time-step tolerance at 2, half the CPU of gear
        at 1 with the mean code within one step. The DWA's gate netlist for ``power`` comes from
        Yosys alone at make time, and the model's block runs are kept under 3 CPU minutes.
-     - The README's CPU table, from a timed ``.ci/run``.
+     - The CPU time notes, from a timed ``.ci/run``.
    * - T4
      - A layout fault aimed at extracted settling is not caught: a p2e switch at half width
        read 114.1 ns at ss_cold against 140, and a unit drawn to the opposite summing node
@@ -228,6 +228,54 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
        before to 6 ns after that edge (21 cycles of the
        convert deck at tt and +0.5 FS, from the CI run folder of commit 5fcda3a). In simulation a time step across the
        edge can put an intermediate solution on q as the bridge reads it (q6 at 0.56 V with
-       ``xmu=0.3``), so the simulator's tolerances stay as set (README, CPU time).
+       ``xmu=0.3``), so the simulator's tolerances stay as set (CPU time notes).
      - ``agree`` at tt, ss_cold and ff_hot: ``agree_code_misses`` 0 and the replay of X1 from
        the run's own codes. Not checked under mismatch or at 1.62 V.
+   * - D1
+     - The OTA's guard ring stopped 0.85 um short of the NMOS row rails at both bottom
+       corners, so in a trace of the built GDS the ring and its top rail were a net of their
+       own. Magic merges the ring's taps into the substrate node, so LVS matched.
+     - medium
+     - The three NMOS rails run out to the ring's strips in p+, local interconnect and
+       metal 1.
+     - ``tests/test_int1_gds.py`` traces the built GDS with the klayout module and finds the
+       ring's strips and top rail on vss; it failed on the GDS of commit 141b42e.
+   * - D2
+     - A unit's bottom-plate strip faced the next unit's top plate across an open column gap,
+       and the metal-5 stripes crossed the row gaps below them, so a unit's weight depended on
+       its neighbour and its row (-598 to +551 ppm, charge into the summing nodes included).
+     - medium
+     - vss wires down every column gap on metal 4 and metal 5, tied to the dummy rows, and
+       four full-height metal-5 stripes in every column.
+     - Project row ``int1_units`` (at most 100 ppm, extracted, tt): 49.7 ppm
+       (``signoff sim signoff/field_ear.toml int1_units --corner tt``, commit 05d5de5).
+   * - D3
+     - The summing-node drops spanned x 96.2 to 107.4 um over a metal-3 shield of 97.5 to
+       106.5 um, so p1, vrefn, inn and unit 3's driver coupled into tpp (0.149, 0.168, 0.234
+       and 0.063 fF).
+     - medium
+     - The metal-3 shield spans 95.4 to 107.7 um, with a vss metal-4 plate under the drops
+       and a vss strip under the buses: 0.033, 0.016, 0.017 and 0.003 fF.
+     - ``int1_units`` and the extracted coupling table in ``doc/layout.rst``.
+   * - D4
+     - The floorplan's drawing swapped Sp and Sn in column 5, and its claim that each group
+       sits at the array centre was wrong (p and n groups sit 1/14 of a pitch either side,
+       a g/7 imbalance, which row L3 had missed). The extraction counts each MIM unit's plate
+       area again as metal-3 to metal-4 capacitance, 25.0 fF a unit.
+     - low
+     - Drawing and claim corrected. The double count is the kit's Magic extraction rules,
+       which the sign-off command runs: settling with it reads 113.3 and 123.4 ns at tt and
+       ss_cold, and 109.1 and 121.2 ns with those capacitances removed.
+     - ``doc/layout.rst``; the ``tool:`` row ``int1:pex:mim_plate`` in ``signoff/pending``.
+   * - Q1
+     - Under mismatch the outer comparators, whose high-side pair carries nearly all of the
+       shared source's current, scattered 1.4 times as much as the middle one, and Y followed
+       the preamplifier's outputs through the input devices' gate-drain capacitance, so the
+       attenuation fell with the supply (0.2849 LSB over 10 draws and 0.2592 LSB at ff_hot and
+       1.62 V, against LSB/4).
+     - high
+     - Cascoded preamplifier with gates on vdd, 9 um input devices, 700 kOhm loads, 8 um latch
+       pair; the flash's budget gives the comparator an offset sigma of at most 3.4 mV
+       (``doc/failures.rst``).
+     - Project rows ``quantizer_transitions_mismatch``, ``quantizer_transitions_low_supply``
+       and ``comp_offset_flash``.
