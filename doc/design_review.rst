@@ -199,8 +199,9 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - The first array pattern left Cs_p and Cs_n 0.21 pitch off centre, a p/n imbalance of
        4g/7 for a gradient g a pitch.
      - low
-     - Rows chosen so that Sp, Sn, Fp and Fn each have their centroid exactly at the array
-       centre (``doc/layout.rst``).
+     - Rows chosen so that Sp and Fp share one centroid and Sn and Fn another, each 1/14 of
+       a pitch from the array centre on opposite sides, a g/7 imbalance (row D4,
+       ``doc/layout.rst``).
      - The layout script.
    * - L4
      - The cascodes share no net between the halves, so ABBA ordering needs a diffusion
