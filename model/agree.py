@@ -18,6 +18,13 @@ CYCLES = 128
 START = 16               # cycle, from 1, whose transistor state starts the model
 CLOCK_DELAY = 10.5e-9    # first clk edge of the deck, at half swing
 READ_AHEAD = 10e-9       # before the clock falls, clear of the phases' edges
+LSB = 2 / UNITS          # FS
+# A wrong code counts as a miss only where the model's Y lies more than LSB/32 (0.0089 FS, 8 mV)
+# beyond the transition it would have to cross. The flash deck knows each transition to half its
+# fine step (0.0040 FS), and the states read from the 5 ns record and the adder weights from the
+# flash deck leave a few mV on Y besides; a transition moved by 0.12 LSB or an X1 weight 15 % low
+# shows as misses.
+MARGIN = LSB / 32
 SAVED = ["v(inp)", "v(inn)", "v(xdut.xcore.x1p)", "v(xdut.xcore.x1n)", "v(xdut.xcore.x2p)", "v(xdut.xcore.x2n)"]
 
 
@@ -85,26 +92,23 @@ def compare(u, x1, x2, codes, parameters):
     for k in codes[:first]:
         _, pointer = select(int(k), pointer, dwa=True)
     quiet = parameters.quiet()
-    start = (x1[first], x2[first])
-    model_x1, _ = replay(u[first:], codes[first:], quiet, start, pointer)
+    model_x1, _ = replay(u[first:], codes[first:], quiet, (x1[first], x2[first]), pointer)
     measured = x1[first + 1:]
     replayed = model_x1[1:]
     rms_measured = float(np.sqrt(np.mean(measured ** 2)))
     rms_model = float(np.sqrt(np.mean(replayed ** 2)))
 
-    free = simulate(u[first:], quiet, dwa=True, start=start, pointer=pointer)
+    # simulate adds X1 to X2 first, so the free run starts from X2 of the cycle before
+    free = simulate(u[first:], quiet, dwa=True, start=(x1[first], x2[first - 1]), pointer=pointer)
     rms_free = float(np.sqrt(np.mean(free.x1[1:] ** 2)))
 
-    lsb = 2 / UNITS
-    misses, near = 0, 0
+    misses, near = [], []
     for n in range(first + 1, len(codes)):
         y, k = predict(u[n], x1[n], x2[n], quiet)
-        margin = min(abs(y - point) for point in quiet.transitions)
         if k != codes[n]:
-            if margin > lsb / 8:
-                misses += 1
-            else:
-                near += 1
+            wrong = sorted(quiet.transitions)[min(k, codes[n]):max(k, codes[n])]
+            distance = max(abs(y - point) for point in wrong)
+            (misses if distance > MARGIN else near).append((n + 1, int(codes[n]), k, y, distance))
     return {
         "rms_transistors_fs": rms_measured,
         "rms_model_fs": rms_model,
@@ -112,23 +116,26 @@ def compare(u, x1, x2, codes, parameters):
         "difference_rms_fs": float(np.sqrt(np.mean((replayed - measured) ** 2))),
         "free_rms_fs": rms_free,
         "free_error_pct": 100 * abs(rms_free / rms_measured - 1),
-        "code_misses": misses,
-        "near_misses": near,
+        "code_misses": len(misses),
+        "near_misses": len(near),
+        "wrong": sorted(misses + near),
     }
 
 
 def main():
     setting = environment()
-    simulator = blocks.Simulator(setting["folder"], setting["header"], setting["netlist"],
-                                 setting["fclk"], setting["vdd"])
-    # The modulator, the long run, goes in a folder of its own beside the block decks, so that
-    # this bench ends with the convert runs instead of one block run later (README, CPU time)
-    transistors = blocks.Simulator(setting["folder"] / "modulator", setting["header"],
-                                   setting["netlist"], setting["fclk"], setting["vdd"])
     start = time.time()
     period = 1 / setting["fclk"]
-    modulator = transistors.start("modulator", deck(transistors))
+    modulator = None
     try:
+        simulator = blocks.Simulator(setting["folder"], setting["header"], setting["netlist"],
+                                     setting["fclk"], setting["vdd"])
+        # The modulator, the long run, goes in a folder of its own beside the block decks, so
+        # that this bench ends with the convert runs instead of one block run later (README, CPU
+        # time)
+        transistors = blocks.Simulator(setting["folder"] / "modulator", setting["header"],
+                                       setting["netlist"], setting["fclk"], setting["vdd"])
+        modulator = transistors.start("modulator", deck(transistors))
         units = blocks.measure_units(simulator)
         flash = blocks.measure_flash(simulator, setting["vref"], VCMO)
         parameters = Parameters(
@@ -163,11 +170,18 @@ def main():
     print(f"adder_x2 = {parameters.adder_x2:.5f}")
     for j, point in enumerate(parameters.transitions, start=1):
         print(f"t{j} = {point:.5f}")
+    print(f"transition_resolution_lsb = {flash['resolution_lsb']:.4f}")
     print("codes decided in cycles 1 to 127: " + " ".join(str(int(k)) for k in decided[:CYCLES - 1]))
     for name in ("rms_transistors_fs", "rms_model_fs", "difference_rms_fs", "free_rms_fs"):
         print(f"{name} = {figures[name]:.5f}")
     print(f"free_error_pct = {figures['free_error_pct']:.2f}")
     print(f"near_misses = {figures['near_misses']}")
+    print(f"miss_margin_lsb = {MARGIN / LSB:.4f}")
+    for cycle, decided_code, predicted, y, distance in figures["wrong"]:
+        print(f"cycle {cycle}: decided {decided_code}, predicted {predicted}, Y {y:.5f} FS, "
+              f"{distance / LSB:.4f} LSB beyond the transition")
+    worst = max((entry[4] for entry in figures["wrong"]), default=0.0)
+    print(f"worst_wrong_lsb = {worst / LSB:.4f}")
     for name, seconds in (simulator.seconds | transistors.seconds).items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"wall_s = {time.time() - start:.1f}")

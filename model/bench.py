@@ -17,6 +17,7 @@ SETTLE = 1024            # cycles run ahead of the record
 TONE_BIN = 32            # 1 kHz
 AMPLITUDE_DBFS = -3.0
 VCMO = 0.85              # V, X1 common mode at the adder, as in the quantizer testbench
+NOISE_SEEDS = tuple(range(1, 9))
 
 
 def environment():
@@ -53,10 +54,10 @@ def measure(simulator, vref):
     return parameters, units, flash
 
 
-def budget(parameters, inputs, seed):
-    """SNDR of the ideal loop with its noise and one more error at a time, to rank the terms.
-    The noise stays in each case, because without it the quantization error of a sine moves by
-    a few dB for any small change of the loop."""
+def budget(parameters, inputs):
+    """SNDR of the ideal loop with its noise and one more error at a time, to rank the terms,
+    each the mean over the noise seeds. The noise stays in each case, because without it the
+    quantization error of a sine moves by a few dB for any small change of the loop."""
     p = parameters
     noisy = replace(IDEAL, noise_uv=p.noise_uv)
     terms = {
@@ -69,12 +70,17 @@ def budget(parameters, inputs, seed):
         "adder": replace(noisy, adder_x1=p.adder_x1, adder_x2=p.adder_x2),
         "transitions": replace(noisy, transitions=p.transitions),
     }
-    return {name: loop_sndr(term, inputs, True, seed) for name, term in terms.items()}
+    return {name: float(np.mean(seeded_sndr(term, inputs, True))) for name, term in terms.items()}
 
 
 def loop_sndr(parameters, inputs, dwa, seed):
     run = simulate(inputs, parameters, dwa=dwa, seed=seed)
     return sndr_db(run.output[SETTLE:], tone_bin=TONE_BIN)
+
+
+def seeded_sndr(parameters, inputs, dwa):
+    """SNDR of the loop for every noise seed, on the one mismatch draw of the parameters."""
+    return np.array([loop_sndr(parameters, inputs, dwa, seed) for seed in NOISE_SEEDS])
 
 
 def main():
@@ -106,9 +112,12 @@ def main():
     print(f"adder_x2 = {parameters.adder_x2:.5f}")
     for j, point in enumerate(parameters.transitions, start=1):
         print(f"t{j} = {point:.5f}")
+    print(f"transition_resolution_lsb = {flash['resolution_lsb']:.4f}")
+    print("coarse transitions, FS: " + " ".join(f"{point:.5f}" for point in flash["coarse"]))
     print("units, leak, residue, x1_offset: dac.sp (first integrator, 22 cycles and a held step)")
     print("track_gain: sample.sp (p1 sample at +0.5 FS); noise_uv: noise.sp (the int1_noise circuit)")
-    print("int2_gain: int2.sp (the int2_impulse circuit); attenuation, adder, t1 to t7: flash.sp")
+    print("int2_gain: int2.sp (the int2_impulse circuit, less OTA2's step of the cycle before)")
+    print("attenuation, adder, coarse transitions: flash.sp; t1 to t7: flash_fine.sp")
     for name, seconds in simulator.seconds.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
 
@@ -118,16 +127,21 @@ def main():
     (setting["folder"] / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
     # LOOP
+    # The row is judged on the worst noise seed, and the DWA gain and the budget on the mean
     inputs = sine(RECORD_LENGTH, AMPLITUDE_DBFS, TONE_BIN, settle=SETTLE)
-    seed = setting["seed"]
-    with_dwa = loop_sndr(parameters, inputs, True, seed)
-    without_dwa = loop_sndr(parameters, inputs, False, seed)
-    for name, value in budget(parameters, inputs, seed).items():
+    with_dwa = seeded_sndr(parameters, inputs, True)
+    without_dwa = seeded_sndr(parameters, inputs, False)
+    for name, value in budget(parameters, inputs).items():
         print(f"budget_{name}_db = {value:.2f}")
-    print(f"ideal_db = {loop_sndr(IDEAL, inputs, True, seed):.2f}")
-    print(f"sndr_no_dwa_db = {without_dwa:.2f}")
-    print(f"sndr_db = {with_dwa:.2f}")
-    print(f"dwa_gain_db = {with_dwa - without_dwa:.2f}")
+    print(f"ideal_db = {loop_sndr(IDEAL, inputs, True, NOISE_SEEDS[0]):.2f}")
+    print("noise seeds: " + " ".join(str(seed) for seed in NOISE_SEEDS))
+    print("sndr_db over the seeds: " + " ".join(f"{value:.2f}" for value in with_dwa))
+    print(f"noise_seeds = {len(NOISE_SEEDS)}")
+    print(f"sndr_no_dwa_db = {np.mean(without_dwa):.2f}")
+    print(f"sndr_mean_db = {np.mean(with_dwa):.2f}")
+    print(f"sndr_spread_db = {np.ptp(with_dwa):.2f}")
+    print(f"sndr_db = {np.min(with_dwa):.2f}")
+    print(f"dwa_gain_db = {np.mean(with_dwa - without_dwa):.2f}")
     print(f"wall_s = {time.time() - start:.1f}")
 
 

@@ -285,12 +285,19 @@ def measure_noise(simulator):
 
 # SECOND INTEGRATOR
 def measure_int2(simulator):
-    """dX2 over one sampled X1, from the int2_impulse deck's own circuit."""
+    """dX2 over one sampled X1, from the int2_impulse deck's own circuit. The deck's gain also
+    holds the step that OTA2's offset gives X2 every cycle, so the step of the cycle before the
+    test sample is read as well and taken off."""
     text = (ROOT / "benches" / "int2_impulse.sp").read_text().splitlines()
     body = [line for line in text[1:] if not line.lower().startswith(".include")]
+    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
+    body[end:end] = [".meas tran x2prior find par('v(x2p)-v(x2n)') "
+                     "at={(impulse-2)*period+period/2-2n}",
+                     ".meas tran x1step param='step'"]
     deck = "\n".join([text[0], simulator.includes("int2")] + body) + "\n"
-    figures = simulator.run("int2", deck, ["gain"])
-    return figures["gain"]
+    figures = simulator.run("int2", deck, ["x1step", "x2prior", "x2before", "x2after"])
+    drift = figures["x2before"] - figures["x2prior"]
+    return (figures["x2after"] - figures["x2before"] - drift) / figures["x1step"]
 
 
 # ADDER WEIGHTS AND FLASH TRANSITIONS
@@ -298,6 +305,19 @@ WEIGHT_STEP = 0.2      # V, differential, on one adder input at a time
 RAMP_SPAN = 0.93       # FS, each side of zero
 RAMP_CYCLES = 48
 FIRST_RAMP = 6
+FINE_POINTS = 8        # a transition
+FINE_SPAN = 1.4        # coarse steps, a fifth of a step of margin each side of the coarse cell
+FINE_LEAD = 3          # rest cycles ahead of the fine ramps
+LSB = 2 / UNITS        # FS
+
+
+def coarse_step():
+    return 2 * RAMP_SPAN / (RAMP_CYCLES - 1)
+
+
+def fine_step():
+    """Input step of the fine ramps, FS; each transition is known to half of it."""
+    return FINE_SPAN * coarse_step() / (FINE_POINTS - 1)
 
 
 def flash_inputs(vref):
@@ -305,15 +325,26 @@ def flash_inputs(vref):
     then a ramp of U across every transition."""
     rest = [(0.0, 0.0, 0.0)] * 3
     steps = [(WEIGHT_STEP, 0.0, 0.0), (0.0, WEIGHT_STEP, 0.0), (0.0, 0.0, WEIGHT_STEP)]
-    ramp = [(vref * (-RAMP_SPAN + 2 * RAMP_SPAN * n / (RAMP_CYCLES - 1)), 0.0, 0.0)
-            for n in range(RAMP_CYCLES)]
+    ramp = [(vref * (-RAMP_SPAN + n * coarse_step()), 0.0, 0.0) for n in range(RAMP_CYCLES)]
     return rest + steps + ramp
 
 
-def flash_deck(simulator, vref, vcmo):
+def fine_points(coarse):
+    """Levels of U, FS, of the fine ramp around each coarse transition."""
+    offsets = [(i - (FINE_POINTS - 1) / 2) * fine_step() for i in range(FINE_POINTS)]
+    return [[point + offset for offset in offsets] for point in coarse]
+
+
+def fine_cycle(j, i):
+    """Cycle of the fine deck that holds point i of comparator j's ramp."""
+    return FINE_LEAD + (j - 1) * FINE_POINTS + i
+
+
+def flash_deck(simulator, title, inputs, y_cycles, reads, vcmo):
+    """A deck that drives the adder and flash with U, X1 and X2 of every cycle, reads Y in the
+    y_cycles and comparator j's bit for every (j, cycle) of reads."""
     period = simulator.period
-    inputs = flash_inputs(vref)
-    lines = ["* adder weights and flash transitions", simulator.includes("quantizer"),
+    lines = [f"* {title}", simulator.includes("quantizer"),
              ".param period={1/fclk}", SUPPLIES,
              f"vcmo cmosource 0 {vcmo}", "rcmo cmosource cmo 10", clock()]
 
@@ -340,14 +371,13 @@ def flash_deck(simulator, vref, vcmo):
         f".tran {period / 16:.6e} {10e-9 + (len(inputs) + 0.5) * period:.6e}",
         ".control", "run", "let y = v(yp) - v(yn)"]
     names = []
-    for cycle in range(2, FIRST_RAMP):
+    for cycle in y_cycles:
         lines.append(f"meas tran y{cycle} find y at={10e-9 + (cycle + 0.5) * period - 2e-9:.6e}")
         names.append(f"y{cycle}")
-    for cycle in range(FIRST_RAMP, len(inputs)):
+    for j, cycle in reads:
         time = 10e-9 + (cycle + 0.5) * period + 60e-9
-        for j in range(1, 8):
-            lines.append(f"meas tran q{j}c{cycle} find v(q{j}) at={time:.6e}")
-            names.append(f"q{j}c{cycle}")
+        lines.append(f"meas tran q{j}c{cycle} find v(q{j}) at={time:.6e}")
+        names.append(f"q{j}c{cycle}")
     for start in range(0, len(names), 16):
         lines.append("print " + " ".join(names[start:start + 16]))
     lines += [".endc", ".end"]
@@ -363,20 +393,52 @@ def transition(inputs, bits):
     return (order[zeros - 1] + order[zeros]) / 2
 
 
-def measure_flash(simulator, vref, vcmo):
-    deck, names = flash_deck(simulator, vref, vcmo)
-    figures = simulator.run("flash", deck, names)
+def search(decide, vref):
+    """Coarse transitions from one ramp across the flash, then a fine ramp around each.
+
+    decide(name, inputs, reads) runs a deck on the inputs of every cycle and returns the bit
+    of comparator j in cycle c for every (j, c) of reads. Returns both sets of transitions, FS.
+    """
     inputs = flash_inputs(vref)
-    base = figures["y2"]
-    weights = [(figures[f"y{cycle}"] - base) / WEIGHT_STEP for cycle in (3, 4, 5)]
-    ramp = [inputs[cycle][0] / vref for cycle in range(FIRST_RAMP, len(inputs))]
-    transitions = []
-    for j in range(1, 8):
-        bits = [figures[f"q{j}c{cycle}"] > simulator.vdd / 2 for cycle in range(FIRST_RAMP, len(inputs))]
-        transitions.append(transition(ramp, bits))
+    ramp = range(FIRST_RAMP, len(inputs))
+    bits = decide("flash", inputs, [(j, cycle) for cycle in ramp for j in range(1, 8)])
+    levels = [inputs[cycle][0] / vref for cycle in ramp]
+    coarse = [transition(levels, [bits[j, cycle] for cycle in ramp]) for j in range(1, 8)]
+
+    points = fine_points(coarse)
+    inputs = [(0.0, 0.0, 0.0)] * FINE_LEAD
+    inputs += [(vref * level, 0.0, 0.0) for row in points for level in row]
+    reads = [(j, fine_cycle(j, i)) for j in range(1, 8) for i in range(FINE_POINTS)]
+    bits = decide("flash_fine", inputs, reads)
+    fine = []
+    for j, row in enumerate(points, start=1):
+        try:
+            fine.append(transition(row, [bits[j, fine_cycle(j, i)] for i in range(FINE_POINTS)]))
+        except SimulationError:
+            raise SimulationError(f"comparator {j} does not turn inside its fine ramp, "
+                                  f"{row[0]:.5f} to {row[-1]:.5f} FS") from None
+    return coarse, fine
+
+
+def measure_flash(simulator, vref, vcmo):
+    figures = {}
+
+    def decide(name, inputs, reads):
+        y_cycles = range(2, FIRST_RAMP) if name == "flash" else []
+        deck, names = flash_deck(simulator, f"adder weights and flash transitions, {name}",
+                                 inputs, y_cycles, reads, vcmo)
+        figures[name] = simulator.run(name, deck, names)
+        return {(j, cycle): figures[name][f"q{j}c{cycle}"] > simulator.vdd / 2
+                for j, cycle in reads}
+
+    coarse, fine = search(decide, vref)
+    base = figures["flash"]["y2"]
+    weights = [(figures["flash"][f"y{cycle}"] - base) / WEIGHT_STEP for cycle in (3, 4, 5)]
     return {
         "attenuation": weights[0],
         "adder_x1": weights[1] / weights[0],
         "adder_x2": weights[2] / weights[0],
-        "transitions": tuple(transitions),
+        "coarse": tuple(coarse),
+        "transitions": tuple(fine),
+        "resolution_lsb": fine_step() / LSB,
     }
