@@ -296,8 +296,13 @@ def measure_int2(simulator):
                      ".meas tran x1step param='step'"]
     deck = "\n".join([text[0], simulator.includes("int2")] + body) + "\n"
     figures = simulator.run("int2", deck, ["x1step", "x2prior", "x2before", "x2after"])
-    drift = figures["x2before"] - figures["x2prior"]
-    return (figures["x2after"] - figures["x2before"] - drift) / figures["x1step"]
+    return impulse_gain(figures["x2prior"], figures["x2before"], figures["x2after"],
+                        figures["x1step"])
+
+
+def impulse_gain(prior, before, after, step):
+    """dX2 over the sampled X1 step, less the step that X2 took the cycle before without it."""
+    return ((after - before) - (before - prior)) / step
 
 
 # ADDER WEIGHTS AND FLASH TRANSITIONS

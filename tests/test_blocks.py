@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from model.blocks import (FIRST_MEASURED, STEP_CYCLE, SimulationError, Simulator, fit_units,
-                          transition, unit_patterns)
+from model.blocks import (FIRST_MEASURED, LSB, RAMP_CYCLES, RAMP_SPAN, STEP_CYCLE,
+                          SimulationError, Simulator, coarse_step, fine_step, fit_units,
+                          impulse_gain, search, transition, unit_patterns)
+from model.loop import IDEAL_TRANSITIONS
 
 
 def readings_for(weights, leak, offset, start=0.01):
@@ -58,3 +60,57 @@ def test_missing_header_fails(tmp_path):
     netlist.write_text(".subckt int1 a b\n.ends\n")
     with pytest.raises(SimulationError, match="missing"):
         Simulator(tmp_path / "run", tmp_path / "header.spice", netlist, 3.072e6, 1.8)
+
+
+# FLASH SEARCH
+VREF = 0.9
+
+
+def synthetic_flash(thresholds, vref=VREF):
+    """A flash whose comparator j decides U > thresholds[j - 1], FS, in every cycle."""
+    def decide(name, inputs, reads):
+        return {(j, cycle): inputs[cycle][0] / vref > thresholds[j - 1] for j, cycle in reads}
+    return decide
+
+
+def test_search_resolution():
+    assert fine_step() / LSB <= 0.03
+
+
+def test_search_finds_every_transition_to_half_a_fine_step():
+    rng = np.random.default_rng(11)
+    grid = -RAMP_SPAN + coarse_step() * np.arange(RAMP_CYCLES)
+    worst = 0.0
+    for draw in range(40):
+        thresholds = np.array(IDEAL_TRANSITIONS) + rng.uniform(-0.03, 0.03, 7)
+        if draw % 4 == 0:
+            # on the edges of the coarse cells, where a wrong fine span would miss them first
+            nearest = grid[np.searchsorted(grid, thresholds)]
+            thresholds = nearest + rng.choice([-1, 1], 7) * 1e-6
+        coarse, fine = search(synthetic_flash(thresholds), VREF)
+        assert np.all(np.abs(np.array(coarse) - thresholds) <= coarse_step() / 2 + 1e-12)
+        worst = max(worst, float(np.max(np.abs(np.array(fine) - thresholds))))
+    assert worst <= fine_step() / 2 + 1e-12
+    assert worst > fine_step() / 4
+
+
+def test_search_fails_where_the_fine_ramp_misses_the_transition():
+    thresholds = np.array(IDEAL_TRANSITIONS) + 0.004
+    coarse_flash = synthetic_flash(thresholds)
+    moved = thresholds.copy()
+    moved[2] += coarse_step()
+    moved_flash = synthetic_flash(moved)
+
+    def decide(name, inputs, reads):
+        return (coarse_flash if name == "flash" else moved_flash)(name, inputs, reads)
+
+    with pytest.raises(SimulationError, match="comparator 3 does not turn inside its fine ramp"):
+        search(decide, VREF)
+
+
+def test_impulse_gain_leaves_out_the_drift_of_x2():
+    drift, gain, step = 2e-4, 0.9987, 0.3
+    prior = 0.013
+    before = prior + drift
+    after = before + drift + gain * step
+    assert impulse_gain(prior, before, after, step) == pytest.approx(gain, abs=1e-12)

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from model.loop import IDEAL, Parameters, predict, quantize, replay, select, simulate, sine
+from model.loop import (FULL_SCALE, IDEAL, Parameters, predict, quantize, replay, select,
+                        simulate, sine)
+from model.spectrum_bench import band_power
 
 
 def test_ideal_loop_shapes_its_error_by_ntf():
@@ -76,9 +78,20 @@ def test_replay_follows_the_loop_it_came_from():
     assert k == run.codes[40]
 
 
-def test_noise_is_seeded_and_sized():
+def test_noise_is_seeded():
     quiet = simulate(np.zeros(4096), IDEAL, seed=3)
     noisy = simulate(np.zeros(4096), Parameters(noise_uv=100.0), seed=3)
     again = simulate(np.zeros(4096), Parameters(noise_uv=100.0), seed=3)
+    other = simulate(np.zeros(4096), Parameters(noise_uv=100.0), seed=4)
     assert np.array_equal(noisy.codes, again.codes)
     assert not np.array_equal(quiet.codes, noisy.codes)
+    assert not np.array_equal(other.codes, noisy.codes)
+
+
+def test_noise_is_sized_in_band():
+    # noise_uv is the in-band input noise, so V - U holds (noise/FS)^2 in the band at zero input
+    noise_uv = 2000.0
+    inputs = np.zeros(2**17)
+    run = simulate(inputs, Parameters(noise_uv=noise_uv), seed=5)
+    expected = (noise_uv * 1e-6 / FULL_SCALE) ** 2
+    assert band_power(run.output - inputs) == pytest.approx(expected, rel=0.1)
