@@ -83,7 +83,8 @@ def simulate(inputs, parameters=IDEAL, dwa=True, seed=1, start=(0.0, 0.0), point
 
     Cycle n: the second integrator adds X1[n] (X2[n] = X2[n-1] + X1[n]), the adder sums U, X1
     and X2, the flash gives k, the DWA chooses the unit pairs, and in p2 the first integrator
-    takes U less the DAC level: X1[n+1] = X1[n] + U[n] - V[n].
+    takes U less the DAC level: X1[n+1] = X1[n] + U[n] - V[n]. start holds X1 of the first
+    cycle and X2 of the cycle before it.
     """
     p = parameters
     count = len(inputs)
