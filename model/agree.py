@@ -22,8 +22,8 @@ LSB = 2 / UNITS          # FS
 # A wrong code counts as a miss only where the model's Y lies more than LSB/32 (0.0089 FS, 8 mV)
 # beyond the transition it would have to cross. The flash deck knows each transition to half its
 # fine step (0.0040 FS), and the states read from the 5 ns record and the adder weights from the
-# flash deck leave a few mV on Y besides; a transition moved by 0.12 LSB or an X1 weight 15 % low
-# shows as misses.
+# flash deck leave a few mV on Y besides (at tt two wrong codes lay 3 and 5 mV beyond t6). A
+# transition moved by 0.12 LSB or an X1 weight 15 % low shows as misses.
 MARGIN = LSB / 32
 SAVED = ["v(inp)", "v(inn)", "v(xdut.xcore.x1p)", "v(xdut.xcore.x1n)", "v(xdut.xcore.x2p)", "v(xdut.xcore.x2n)"]
 
