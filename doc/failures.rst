@@ -188,3 +188,20 @@ some cycles, and the replay, which has no feedback, kept each such error: X1 rms
 states are now read 10 ns before the edge, and the model also takes the first integrator's
 offset a cycle from its unit fit, which the replay otherwise integrates into a ramp. Replayed on
 the same runs, the difference fell to 0.57, 1.35 and 1.10 % at tt, ss_cold and ff_hot.
+
+Fine flash ramp beside its transition
+-------------------------------------
+
+The model's flash search first held one fine ramp of 8 points, 1.4 coarse steps wide, around
+each coarse transition. In the first tt mismatch draw of the planted ``adder_x2_half_on_vcm``
+fault, comparator 6 decided 1 at every point of its fine ramp (0.6055 to 0.6609 FS), although
+the coarse ramp had read 0 at 0.6132 FS. Y was the same function of U in both decks (0.1367 V at
+the coarse point, 0.1349 V at the first fine point, which decided 1), so the difference lies in
+the comparator, which decides a little differently after a coarse step of 8.9 mV on Y than after
+a fine one of 1.8 mV, here by more than 1.8 mV on Y (0.008 FS, 0.03 LSB). Over the other 63
+transitions of the tt and ff_hot draws the fine result lay within 0.6 coarse steps of the
+coarse one, against 0.5 without any such effect. A fine ramp that does not turn is now followed by
+the adjacent ramp on the side where the transition must lie, in a further short run, up to two
+times, and the transition is taken from all fine points of that comparator together. Note that
+the transitions in the loop, where the step before each decision varies, are known only to this
+context effect, not to the fine step.

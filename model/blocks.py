@@ -313,6 +313,7 @@ FIRST_RAMP = 6
 FINE_POINTS = 8        # a transition
 FINE_SPAN = 1.4        # coarse steps, a fifth of a step of margin each side of the coarse cell
 FINE_LEAD = 3          # rest cycles ahead of the fine ramps
+FINE_PASSES = 3        # the first fine run and up to two more beside a ramp that missed
 LSB = 2 / UNITS        # FS
 
 
@@ -334,15 +335,9 @@ def flash_inputs(vref):
     return rest + steps + ramp
 
 
-def fine_points(coarse):
-    """Levels of U, FS, of the fine ramp around each coarse transition."""
-    offsets = [(i - (FINE_POINTS - 1) / 2) * fine_step() for i in range(FINE_POINTS)]
-    return [[point + offset for offset in offsets] for point in coarse]
-
-
-def fine_cycle(j, i):
-    """Cycle of the fine deck that holds point i of comparator j's ramp."""
-    return FINE_LEAD + (j - 1) * FINE_POINTS + i
+def fine_points(centre):
+    """Levels of U, FS, of a fine ramp around one point."""
+    return [centre + (i - (FINE_POINTS - 1) / 2) * fine_step() for i in range(FINE_POINTS)]
 
 
 def flash_deck(simulator, title, inputs, y_cycles, reads, vcmo):
@@ -410,18 +405,38 @@ def search(decide, vref):
     levels = [inputs[cycle][0] / vref for cycle in ramp]
     coarse = [transition(levels, [bits[j, cycle] for cycle in ramp]) for j in range(1, 8)]
 
-    points = fine_points(coarse)
-    inputs = [(0.0, 0.0, 0.0)] * FINE_LEAD
-    inputs += [(vref * level, 0.0, 0.0) for row in points for level in row]
-    reads = [(j, fine_cycle(j, i)) for j in range(1, 8) for i in range(FINE_POINTS)]
-    bits = decide("flash_fine", inputs, reads)
-    fine = []
-    for j, row in enumerate(points, start=1):
-        try:
-            fine.append(transition(row, [bits[j, fine_cycle(j, i)] for i in range(FINE_POINTS)]))
-        except SimulationError:
-            raise SimulationError(f"comparator {j} does not turn inside its fine ramp, "
-                                  f"{row[0]:.5f} to {row[-1]:.5f} FS") from None
+    # A comparator decides a little differently after a coarse step than after a fine one, so
+    # a fine ramp can miss its transition; the next run then holds the adjacent ramp on the
+    # side where it must lie, and the transition is taken from every fine point together.
+    seen = {j: [] for j in range(1, 8)}
+    centres = dict(enumerate(coarse, start=1))
+    for attempt in range(FINE_PASSES):
+        inputs = [(0.0, 0.0, 0.0)] * FINE_LEAD
+        reads = []
+        for position, j in enumerate(sorted(centres)):
+            inputs += [(vref * level, 0.0, 0.0) for level in fine_points(centres[j])]
+            reads += [(j, FINE_LEAD + position * FINE_POINTS + i) for i in range(FINE_POINTS)]
+        name = "flash_fine" if attempt == 0 else f"flash_fine{attempt + 1}"
+        bits = decide(name, inputs, reads)
+        for j, cycle in reads:
+            seen[j].append((inputs[cycle][0] / vref, bits[j, cycle]))
+        missed = {}
+        for j in centres:
+            decisions = [bit for _, bit in seen[j]]
+            if all(decisions):
+                missed[j] = min(level for level, _ in seen[j]) - (FINE_POINTS + 1) * fine_step() / 2
+            elif not any(decisions):
+                missed[j] = max(level for level, _ in seen[j]) + (FINE_POINTS + 1) * fine_step() / 2
+        centres = missed
+        if not centres:
+            break
+    if centres:
+        j = min(centres)
+        levels = [level for level, _ in seen[j]]
+        raise SimulationError(f"comparator {j} does not turn inside its fine ramps, "
+                              f"{min(levels):.5f} to {max(levels):.5f} FS")
+    fine = [transition([level for level, _ in seen[j]], [bit for _, bit in seen[j]])
+            for j in range(1, 8)]
     return coarse, fine
 
 

@@ -94,18 +94,32 @@ def test_search_finds_every_transition_to_half_a_fine_step():
     assert worst > fine_step() / 4
 
 
-def test_search_fails_where_the_fine_ramp_misses_the_transition():
-    thresholds = np.array(IDEAL_TRANSITIONS) + 0.004
-    coarse_flash = synthetic_flash(thresholds)
-    moved = thresholds.copy()
-    moved[2] += coarse_step()
-    moved_flash = synthetic_flash(moved)
+def two_context_flash(coarse_thresholds, fine_thresholds, names):
+    """A flash that decides against one set of thresholds in the coarse deck and another in the
+    fine decks, as a comparator does whose decision depends on the step before it."""
+    coarse, fine = synthetic_flash(coarse_thresholds), synthetic_flash(fine_thresholds)
 
     def decide(name, inputs, reads):
-        return (coarse_flash if name == "flash" else moved_flash)(name, inputs, reads)
+        names.append(name)
+        return (coarse if name == "flash" else fine)(name, inputs, reads)
+    return decide
 
-    with pytest.raises(SimulationError, match="comparator 3 does not turn inside its fine ramp"):
-        search(decide, VREF)
+
+def test_search_follows_a_transition_outside_its_first_fine_ramp():
+    thresholds = np.array(IDEAL_TRANSITIONS) + 0.004
+    moved = thresholds + np.array([0.0, -1.2, 0.0, 0.0, 0.7, 0.0, 3.0]) * coarse_step()
+    names = []
+    _, fine = search(two_context_flash(thresholds, moved, names), VREF)
+    assert np.max(np.abs(np.array(fine) - moved)) <= fine_step() / 2 + 1e-12
+    assert names == ["flash", "flash_fine", "flash_fine2", "flash_fine3"]
+
+
+def test_search_fails_where_no_fine_ramp_finds_the_transition():
+    thresholds = np.array(IDEAL_TRANSITIONS) + 0.004
+    moved = thresholds.copy()
+    moved[2] -= LSB
+    with pytest.raises(SimulationError, match="comparator 3 does not turn inside its fine ramps"):
+        search(two_context_flash(thresholds, moved, []), VREF)
 
 
 def test_impulse_gain_leaves_out_the_drift_of_x2():
