@@ -131,8 +131,8 @@ def main():
         simulator = blocks.Simulator(setting["folder"], setting["header"], setting["netlist"],
                                      setting["fclk"], setting["vdd"])
         # The modulator, the long run, goes in a folder of its own beside the block decks, so
-        # that this bench ends with the convert runs instead of one block run later (README, CPU
-        # time)
+        # that this bench ends with the convert runs instead of one block run later (CPU
+        # time notes)
         transistors = blocks.Simulator(setting["folder"] / "modulator", setting["header"],
                                        setting["netlist"], setting["fclk"], setting["vdd"])
         modulator = transistors.start("modulator", deck(transistors))
