@@ -392,7 +392,7 @@ Area
      - 1,723
      - estimate
    * - flash (ladder and seven comparators)
-     - 48,370
+     - 36,919
      - estimate
    * - clock generator
      - 771
@@ -404,13 +404,13 @@ Area
      - 3,600
      - routed die of ``dwa_flow`` (60 um x 60 um)
    * - total
-     - 133,713
-     - 57 % drawn
+     - 122,262
+     - 62 % drawn
 
 The estimates come from ``tools/area.py``: each MOS takes its gate plus a contacted diffusion and
 spacing, each MIM its plate plus 1.4 um, each poly resistor its body and heads, and wiring and
 wells double the sum. The flash dominates the estimate, because each comparator's preamplifier
-loads are res_high_po resistors of about 1.07 mm each, 2,900 um2 of its 3,400 um2 of devices.
+loads are res_high_po resistors of about 0.75 mm each, most of its 2,600 um2 of devices.
 
 Power by block
 --------------
@@ -538,8 +538,8 @@ layout.
 Open items
 ----------
 
-- ``quantizer_transitions_low_supply`` (0.2592 LSB at ff_hot and 1.62 V) and
-  ``quantizer_transitions_mismatch`` (0.2849 LSB, mean plus three sigma of ten draws) miss LSB/4
-  and stand in ``signoff/pending``; no mend has been tried yet.
-- The stretch rows ``model_sndr_stretch`` (87.98 dB at ff_hot draw 1) and ``int1_settle_fine``
-  (155.6 ns at ss_cold) are missed; they gate nothing.
+- ``signoff/pending`` holds one ``tool:`` row: the sign-off extraction counts each MIM unit's
+  plate area again as metal-3 to metal-4 capacitance (25.0 fF a unit), so the extracted
+  settling figures are 2 to 4 ns pessimistic (``doc/layout.rst``).
+- The stretch rows ``model_sndr_stretch`` and ``int1_settle_fine`` are missed where the table
+  shows; they gate nothing.

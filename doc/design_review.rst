@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before and during the first build, by reading and by hand
 calculation with the loop equations, and the floorplan of the drawn first integrator once more
 before it was drawn, by reading the specification, the floorplan and the netlists (rows L1 to
-L5). Row C1 was found in simulation, in runs made to choose the simulator's tolerances. The table keeps each fault that held, how serious it
+L5). Row C1 was found in simulation, in runs made to choose the simulator's tolerances. A third
+reading of the drawn first integrator and of the model gave rows D1 to D4 and M1 to M5, and row
+Q1 came from the flash's own rows under mismatch and at low supply. The table keeps each fault that held, how serious it
 is, what was done, and the run or test that now covers it. Rows marked *open* are listed in
 ``signoff/pending`` until their part is built.
 
@@ -107,8 +109,8 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
      - The ``agree`` command predicts each cycle's code from that cycle's transistor U, X1
        and X2 through the model's adder weights and flash transitions, measured at the same
        corner, and counts the cycles where the prediction differs while Y lies more than
-       LSB/8 from a transition. An X2 weight of 0.5 moves Y by up to 0.25 LSB, which that
-       count sees and the replay does not. The free-running X1 rms is printed but not judged
+       LSB/32 beyond the transition it would cross (LSB/8 until row M4). An X2 weight of 0.5
+       moves Y by up to 0.25 LSB, which that count sees and the replay does not. The free-running X1 rms is printed but not judged
        (T2). The planted X2 weight error is aimed at ``model_sndr`` instead, because the model
        measures the adder it is given and would agree with a faulty one.
      - Project row ``agree_code_misses`` (at most 0) at every corner; the ``[[fault]]``
@@ -280,3 +282,46 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
        (``doc/failures.rst``).
      - Project rows ``quantizer_transitions_mismatch``, ``quantizer_transitions_low_supply``
        and ``comp_offset_flash``.
+   * - M1
+     - The model's flash deck placed each transition on a ramp of 0.139 LSB steps, so each was
+       uncertain by 0.07 LSB, and the transitions were the largest term of the worst sample's
+       budget.
+     - medium
+     - A second short run ramps 8 points of 0.0277 LSB around each coarse transition; a ramp
+       that does not turn is followed by the adjacent one, at most twice. The comparators
+       decide up to about 0.03 LSB differently after a coarse step than after a fine one
+       (``doc/failures.rst``), which bounds what the finer step gives.
+     - The model bench prints ``transition_resolution_lsb`` beside t1 to t7, held by the
+       project row ``model_transition_resolution`` (at most 0.03 LSB); ``tests/test_blocks.py``
+       searches a synthetic flash with known transitions.
+   * - M2
+     - One noise seed decided the SNDR row and every budget line. At the worst sample the
+       judged SNDR spanned 87.65 to 88.28 dB over seeds 1 to 8.
+     - medium
+     - Each run takes the worst SNDR over seeds 1 to 8, printed with the mean and spread; the
+       DWA gain and the budget are means over the seeds.
+     - ``model_sndr`` on the worst seed; project row ``model_noise_seeds`` (at least 8).
+   * - M3
+     - The free-running model started X2 one integration ahead, so run against the model's own
+       loop it read 28.19 % where it should agree exactly.
+     - low
+     - The free run starts from X2 of the cycle before.
+     - ``tests/test_agree.py``: the model's own run reads 0 % for the replay and the free run.
+   * - M4
+     - The code prediction counted a miss only where Y lay more than LSB/8 from a
+       transition, so a 0.12 LSB shift of every transition or an X1 weight of 0.85 gave no
+       miss.
+     - medium
+     - A wrong code counts where Y lies more than LSB/32 beyond the transition it would have
+       to cross (the accuracy of the transitions and of the state readings); each wrong code is
+       printed with its distance.
+     - ``agree_code_misses`` at every corner; ``tests/test_agree.py`` catches a 0.12 LSB shift
+       of one transition and an X1 weight of 0.85.
+   * - M5
+     - No test sized the model's noise: it passed with the noise scaled by 8 or 1/8. The
+       second integrator's gain took OTA2's offset drift into its impulse.
+     - low
+     - A test at zero input with a large noise; ``int2_gain`` subtracts the step of the cycle
+       before.
+     - ``tests/test_loop.py`` (in-band power of V - U within 10 % of (noise/FS)^2) and
+       ``tests/test_blocks.py``.
