@@ -71,6 +71,22 @@ drawn first integrator's side by side.
        run, model 3.0 to 3.2)
      - 45.2 min
      - 351 min
+   * - 2905181
+     - as ab6da1a, with the mended flash, the repaired first-integrator layout, ``int1_units``
+       and the model's fine flash ramp and eight noise seeds: passed, both configurations
+       SIGNOFF PASS; spec check 61.6 min, faults 6.7 min; ngspice CPU of agree's modulator
+       21.2 to 23.2 min a run and of its block decks 6.6 to 6.9, of a model run 6.8 min on
+       average (``cpu_*_s`` lines). The machine ran the same work about 1.5 to 2 times slower
+       than the one of ab6da1a (rows below)
+     - 69.2 min
+     -
+
+The CI run of 2905181 was made on a slower machine. On it one convert run cut to 20 cycles
+(tt, +0.5 FS, commit 141b42e, ``signoff sim signoff/field_ear.toml convert --corner tt --at
+dcin=0.5`` on a copy with ``cycles=20``) took 196 s of CPU with the extraction, against 93 s for
+the same deck on the machine of fa3f18a, and one int1_sample run alone took 84 s against 0.7 min
+each at nine at once. Model runs of 141b42e took 161 to 171 s of ngspice beside others, against
+100 to 104 s alone before.
 
 With four job slots a core the short runs pass in the first minutes, every long run shares the
 cores to the end, and the wall time is about the total CPU time over eight plus three minutes
@@ -191,6 +207,28 @@ Other benches
        gear with the Sparse solver (``signoff sim signoff/field_ear.toml quantizer --corner tt --samples 10``)
      - 24.1 min
      - 55.1 min
+   * - quantizer at tt and at tt and 1.62 V, nominal, commit 141b42e, 300-cycle ramp (``/usr/bin/time
+       signoff sim signoff/field_ear.toml quantizer --corner tt --samples 0 -j 3``)
+     -
+     - 204 s
+   * - the same, commit 4c6b042, seven windows of 27 cycles on the same decision points: the
+       same transitions to 1e-5 FS
+     -
+     - 135 s
+   * - quantizer with 10 draws, the nominal run and 1.62 V, commit 2117841 (the mended
+       comparator), 300-cycle ramp, ``-j 2``
+     - 11.8 min
+     - 23.1 min
+   * - the same with the seven windows, ``-j 3``: the same figures
+     - 5.8 min
+     - 16.9 min
+   * - model, three runs at tt beside other runs, commit fd701f8 with the fine flash ramp, against
+       the decks of 141b42e run at the same time (``signoff sim signoff/field_ear.toml model --corner tt -j 1``)
+     - 14.7 min for three
+     - 237 to 326 s of ngspice each, against 161 to 171 s
+   * - int1_units at tt, commit 05d5de5 (``signoff sim signoff/field_ear.toml int1_units --corner tt``)
+     - 8 s
+     - about 6 s of ngspice
    * - the model's 70-cycle flash ramp with ``.options method=gear klu``, commit b06b2f8: every
        decision as with gear alone, and the quantizer figures at tt, ss_cold, ff_hot and ff_hot at
        1.62 V unchanged

@@ -83,9 +83,9 @@ Full scale is 0.9 V peak differential. The largest input that cannot overload th
 Performance
 -----------
 
-Every row of the sign-off configuration, at every corner, from the CI run of commit 5fcda3a
-(``.ci/run`` in a clean clone with an empty HOME, 2026-12-24). The CI runs of commits fa3f18a and
-d13afd5, which changed how the runs are scheduled, wrote the same values. Limits are the specification's;
+Every row of the sign-off configuration, at every corner, from the CI run of commit 2905181
+(``.ci/run`` in a clean clone with an empty HOME, 2026-12-24), which ended SIGNOFF PASS for both
+configurations. Limits are the specification's;
 project rows added by the design review are marked *project*. Stretch rows gate nothing.
 
 .. list-table::
@@ -101,51 +101,58 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - View
    * - convert_tt, dcin = -0.5, 0, +0.5 (mean code error)
      - <= 1
-     - 0, 0, 0
+     - 0.2551, 0.2551, 0
      -
      -
      - %FS
      - extracted
    * - convert, dcin = -0.5, 0, +0.5
      - <= 1
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0.2551
+     - 0.2551, 0.2551, 0
+     - 0.2551, 0, 0
+     - 0.2551, 0, 0.2551
      - %FS
      - extracted
    * - power, DWA as kit cells
      - <= 380
-     - 222.95
+     - 224.61
      -
      -
      - uW
      - extracted
    * - model_sndr, -3 dBFS 1 kHz, 3 draws each
      - >= 86
-     - 90.41, 90.82, 90.30
-     - 89.85, 90.29, 89.46
-     - 87.98, 89.37, 89.29
+     - 89.71, 90.05, 89.74
+     - 89.46, 89.45, 89.25
+     - 89.01, 89.04, 88.91
      - dB
      - model
    * - model_sndr_stretch
      - >= 90 (stretch)
-     - 90.41, 90.82, 90.30
-     - 89.85, 90.29, 89.46
-     - 87.98, 89.37, 89.29
+     - 89.71, 90.05, 89.74
+     - 89.46, 89.45, 89.25
+     - 89.01, 89.04, 88.91
      - dB
      - model
    * - model_dwa, mean of 3 draws
      - >= 1
-     - 5.04
-     - 3.57
-     - 4.80
+     - 2.35
+     - 2.51
+     - 2.50
      - dB
+     - model
+   * - model_transition_resolution, model_noise_seeds (project), every draw
+     - <= 0.03, >= 8
+     - 0.0277, 8
+     - 0.0277, 8
+     - 0.0277, 8
+     - LSB
      - model
    * - model_agree, X1 rms at +0.5 FS, replay
      - <= 10
-     - 0.567
-     - 1.354
-     - 1.098
+     - 0.647
+     - 1.789
+     - 0.562
      - %
      - model against extracted
    * - agree_code_misses (project)
@@ -192,44 +199,51 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - routed, sky130hd
    * - int1_settle, 0.1 %
      - <= 140
-     - 108.5
-     - 119.6
-     - 107.9
+     - 113.3
+     - 123.4
+     - 113.4
      - ns
      - extracted
    * - int1_settle_fine, 0.01 %
      - <= 140 (stretch)
-     - 138.5
-     - 155.6
-     - 139.9
+     - 145.3
+     - 159.4
+     - 145.4
      - ns
      - extracted
    * - int1_final (project)
      - <= 2
-     - 0.0147
-     - 0.0205
-     - 0.227
+     - 0.0336
+     - 0.0127
+     - 0.262
      - %
      - extracted
    * - int1_sample_memory (project), uin = -0.5, 0, +0.5
      - <= 20
-     - 0.128, 0.112, 0.127
-     - 0.244, 0.425, 0.141
-     - 0.085, 0.065, 0.085
+     - 0.096, 0.098, 0.089
+     - 0.056, 0.052, 0.047
+     - 0.073, 0.044, 0.094
      - uV
+     - extracted
+   * - int1_units (project), largest unit-weight deviation
+     - <= 100
+     - 49.7
+     -
+     -
+     - ppm
      - extracted
    * - startup_bias
      - >= 0.7, <= 1.3
-     - 1.002
-     - 0.925
-     - 1.042
+     - 1.003
+     - 0.926
+     - 1.043
      -
      - extracted
    * - startup_cm
      - <= 50
-     - 1.18
-     - 3.70
-     - 0.60
+     - 0.79
+     - 3.45
+     - 0.01
      - mV
      - extracted
    * - startup_bias_mismatch (project), 10 draws
@@ -241,7 +255,7 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - extracted
    * - startup_cm_mismatch (project), 10 draws
      - <= 50
-     - 1.57 to 29.9
+     - 1.19 to 29.6
      -
      -
      - mV
@@ -311,49 +325,56 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - schematic
    * - comp_offset, sigma of 30
      - <= 8
-     - 4.29
-     - 4.28
-     - 4.35
+     - 3.36
+     - 3.30
+     - 3.52
+     - mV
+     - schematic
+   * - comp_offset_flash (project), sigma of 30
+     - <= 3.4
+     - 3.36
+     -
+     -
      - mV
      - schematic
    * - comp_decision (project)
      - <= 4
-     - 0.571
-     - 0.937
-     - 0.407
+     - 0.61
+     - 0.91
+     - 0.44
      - ns
      - schematic
    * - quantizer_gain (project)
      - 0.9 to 1.1
-     - 1.028
-     - 1.049
-     - 0.994
+     - 1.007
+     - 1.036
+     - 0.963
      -
      - schematic
    * - quantizer_transitions (project)
      - <= 0.25
-     - 0.080
-     - 0.148
-     - 0.033
+     - 0.035
+     - 0.126
+     - 0.123
      - LSB
      - schematic
-   * - quantizer_transitions_low_supply (project, unmet)
+   * - quantizer_transitions_low_supply (project)
      - <= 0.25
      -
      -
-     - 0.2592 (1.62 V)
+     - 0.191 (1.62 V)
      - LSB
      - schematic
-   * - quantizer_transitions_mismatch (project, unmet), mean -/+ 3 sigma of 10
+   * - quantizer_transitions_mismatch (project), mean -/+ 3 sigma of 10
      - <= 0.25
-     - 0.053 to 0.285
+     - 0.019 to 0.202
      -
      -
      - LSB
      - schematic
    * - quantizer_gain_mismatch (project), mean -/+ 3 sigma of 10
      - 0.9 to 1.1
-     - 0.997 to 1.072
+     - 0.960 to 1.053
      -
      -
      -
@@ -425,16 +446,16 @@ with the DWA as its gate netlist in the kit's standard cells:
      - Power (uW)
      - Source
    * - DWA logic (68 cells), through its own 1 Ohm supply pin
-     - 3.20
+     - 2.75
      - ``logic_uw``
    * - analog blocks, clock generator and bias, from vdd
-     - 205.3
+     - 207.3
      - vdd power less the logic
    * - reference lines (vrefp, vrefn, vcm, where they deliver charge on average)
-     - 14.46
+     - 14.58
      - ``references_uw``
    * - total
-     - 222.95
+     - 224.61
      - ``total_uw``, against 380
 
 The plan's budget for the analog part was 196 uW (OTA1 90, replica and IBIAS 15, OTA2 36,
@@ -473,11 +494,16 @@ integration-phase circuit plus kT/C of the p1 sample (``int1_noise``, CI run abo
 
 The model takes the same circuit's estimate at each corner's own temperature: 9.16 to 9.23 uV at
 tt (27 C), 10.28 to 10.81 uV at ss_cold (-40 C) and 10.71 to 10.82 uV at ff_hot (85 C) over the
-three draws. With that noise alone the loop gives 90.1 dB at ff_hot draw 1 (ideal quantization
-alone: 95.4 dB). Each other error added alone to the noise, in the same run: unit weights
-90.3 dB, leak 90.3 dB, settling residue 90.1 dB, p1 sample gain 90.0 dB, second integrator gain
-90.1 dB, adder weights 90.1 dB, and that draw's flash transitions 88.1 dB, the largest term. All
-together give 87.98 dB with DWA and 82.24 dB without it.
+three draws. Each loop figure is the worst of eight noise seeds, and each budget line the mean
+over them. At the worst run (ff_hot, draw 3, ideal quantization alone 95.4 dB) the noise alone
+gives 89.83 dB. Each other error added alone to the noise: unit weights 89.83 dB, leak
+89.79 dB, settling residue 89.83 dB, p1 sample gain 89.72 dB, second integrator gain 89.83 dB,
+adder weights 89.84 dB, and that draw's flash transitions 89.61 dB, still the largest term. All
+together give 89.44 dB on the mean of the seeds and 88.91 dB on the worst (spread 0.94 dB), and
+87.73 dB without DWA. The DWA gains 0.98 to 3.79 dB a draw (means 2.35 to 2.51 dB at the three
+corners), against means of 3.57 to 5.04 dB in the CI run of commit 5fcda3a. The likely cause,
+not tested alone, is the layout's repairs, which cut the systematic spread of the unit weights
+from 598 to 50 ppm (``int1_units``) and so leave less mismatch to shape.
 
 DWA logic
 ---------
@@ -529,8 +555,8 @@ Plots
 ``make plots`` draws them with ``doc/plots.py`` (matplotlib); ``make layout-plot`` draws the
 layout.
 
-- ``doc/spectrum.png``: the model's output spectrum at the worst run (ff_hot, draw 1), with and
-  without DWA.
+- ``doc/spectrum.png``: the model's output spectrum at the worst run of the long records below
+  (ff_hot, draw 1, commit 6121989), with and without DWA; not redrawn with the present model.
 - ``doc/settle.png``: the first integrator's 0.9 V step at ss_cold, extracted, and its error
   against the 0.1 % band.
 - ``doc/int1_layout.png``: the drawn first integrator.
