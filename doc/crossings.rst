@@ -64,8 +64,8 @@ Results
 -------
 
 All figures are from the schematic, made by one run of
-``signoff run signoff/crossings/crossings.toml -j 3 --out /tmp/w_cross/run1`` (the command of
-``make crossings`` with its log folder moved) on commit 7e8a961. The working tree held
+``signoff run signoff/crossings/crossings.toml -j 3 --out RUN`` (the command of
+``make crossings`` with its log folder moved outside the project) on commit 7e8a961. The working tree held
 uncommitted changes in two files besides this configuration. The run used one of them,
 ``benches/int1_settle.sp`` as it stood at the start of the run, which loads X1 with the second
 integrator and the adder and holds the reset for the first cycle. The other was the

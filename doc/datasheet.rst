@@ -557,7 +557,7 @@ layout.
 
 - ``doc/spectrum.png``: the model's output spectrum at the worst run of the long records below
   (ff_hot, draw 1, commit 6121989), with and without DWA; not redrawn with the present model.
-- ``doc/settle.png``: the first integrator's 0.9 V step at ss_cold, extracted, and its error
+- ``doc/settle.png``: the first integrator's 0.9 V step at ss_cold, extracted before the layout repairs of commit 05d5de5, and its error
   against the 0.1 % band.
 - ``doc/int1_layout.png``: the drawn first integrator.
 
