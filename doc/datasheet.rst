@@ -542,12 +542,12 @@ Long records
 The model runs longer than CI allows with ``make fft-long`` and ``make sweep-amplitude``, on the
 parameters that nine model runs (three draws at each corner) measured. Their results, failures
 too, are in ``doc/long_records/fft_long.txt`` and ``doc/long_records/sweep_amplitude.txt``
-(commit 6121989; the model's flash deck has since moved to the KLU solver, which left every
-decision of a 70-cycle ramp as it was). With 2^18 points and the tone on bin 85
-(996.1 Hz), the SNDR is 87.83 to 90.41 dB over the nine runs, and the DWA gains 2.61 to 6.87 dB.
-Against input level, SNDR rises about 5 dB for every 5 dB of input from -90 to -5 dBFS, and
-reaches 0 dB near -93 dBFS, so the dynamic range is about 93 dB. At 0 dBFS the loop overloads
-(54 to 59 dB), as it must above 5/7 FS; that failure is kept in the record.
+(``make fft-long sweep-amplitude`` on commit 41c4f67, whose circuits and model are those of the CI
+run above). Each long record runs one noise seed a draw. With 2^18 points and the tone on bin 85
+(996.1 Hz), the SNDR is 89.19 to 90.68 dB over the nine runs, and the DWA gains 0.89 to 3.67 dB.
+Against input level, SNDR rises about 5 dB for every 5 dB of input from -90 to -5 dBFS and
+reaches 0 dB between -95 and -90 dBFS, so the dynamic range is about 93 dB. At 0 dBFS the loop
+overloads (54 to 63 dB), as it must above 5/7 FS; that failure is kept in the record.
 
 Plots
 -----
