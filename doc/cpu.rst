@@ -226,6 +226,14 @@ Other benches
        the decks of 141b42e run at the same time (``signoff sim signoff/field_ear.toml model --corner tt -j 1``)
      - 14.7 min for three
      - 237 to 326 s of ngspice each, against 161 to 171 s
+   * - ``make model`` (three draws at tt, ``-j 3``), commit a9c3821, alone: the same SNDR and DWA
+       gain in every draw as the CI run of 2905181
+     - 5.8 min
+     - 16.6 min
+   * - ``make fft-long sweep-amplitude`` (nine model runs at ``-j 8``, then the long records),
+       commit 41c4f67
+     - about 12 min
+     -
    * - int1_units at tt, commit 05d5de5 (``signoff sim signoff/field_ear.toml int1_units --corner tt``)
      - 8 s
      - about 6 s of ngspice
