@@ -232,7 +232,7 @@ Other benches
      - 16.6 min
    * - ``make fft-long sweep-amplitude`` (nine model runs at ``-j 8``, then the long records),
        commit 41c4f67
-     - about 12 min
+     - about 13 min
      -
    * - int1_units at tt, commit 05d5de5 (``signoff sim signoff/field_ear.toml int1_units --corner tt``)
      - 8 s
