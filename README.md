@@ -29,9 +29,9 @@ holds it simulates its extraction; the other blocks are schematics with estimate
 ## Results
 
 Every figure below is from the CI run of commit 2905181 (`.ci/run` in a clean clone beside
-`../shared` with an empty HOME, 2026-12-24): `signoff/int1.toml` ended SIGNOFF PASS and
-`signoff/field_ear.toml` also SIGNOFF PASS, every row met, all three faults caught, with both locks compared. The view says what each bench
-instantiates: *extracted* where it holds the drawn first integrator, *schematic* where every block
+`../shared` with an empty HOME, 2026-12-24): `signoff/int1.toml` and `signoff/field_ear.toml`
+both ended SIGNOFF PASS, every row met and every fault caught, with both locks compared. The view
+says what each bench instantiates: *extracted* where it holds the drawn first integrator, *schematic* where every block
 is a schematic, and *model* for the loop model, whose block runs hold the extracted first
 integrator. signoff's own table says "on the schematic" for every row of the modulator's
 configuration, because it tells apart only its own extraction runs. Rows marked (project) were
