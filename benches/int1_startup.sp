@@ -71,7 +71,10 @@ xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi v
 
 .save i(vsup) v(x1p) v(x1n) v(vcmo)
 .options klu
-.tran 2n {tstop}
+* Steps of up to 10 ns: the phases' edges are breakpoints of their sources, and the start-up
+* takes microseconds. Against a 2 ns limit the run takes 30 % less CPU time, bias_ratio moves by
+* 1e-5 and cm_error_mv by 0.13 mV at tt (CPU time notes).
+.tran 2n {tstop} 0 10n
 
 * FIGURES
 * The ratio takes the whole first integrator's supply current against its design value of 70 uA

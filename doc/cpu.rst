@@ -92,6 +92,45 @@ With four job slots a core the short runs pass in the first minutes, every long 
 cores to the end, and the wall time is about the total CPU time over eight plus three minutes
 of faults. The nine convert runs and three agreement runs are over half of the CPU time.
 
+The machine's speed and the job slots
+-------------------------------------
+
+The same 12-cycle copy of the convert deck (tt, +0.5 FS, the run folder of ``signoff sim
+signoff/field_ear.toml convert --corner tt --at dcin=0.5`` on commit 1c51cac, ``.param
+cycles=12``), run with ``/usr/bin/time`` in 32 folders of its own on one 8-core machine within
+an hour, took of CPU time each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Runs at once
+     - First half hour
+     - Second half hour
+   * - 1
+     - 56 to 76 s
+     - 114 and 130 s
+   * - 4
+     -
+     - 110 to 126 s
+   * - 8
+     - 84 to 116 s (117 s wall)
+     - 125 to 144 s (146 s wall)
+   * - 16
+     -
+     - 138 to 155 s (300 s wall)
+   * - 32
+     -
+     - 142 to 152 s (598 s wall)
+
+The machine's own speed moved twofold within the hour, more than any share of the cores did: in
+the second half hour 16 or 32 runs at once cost about 10 % more CPU time each than eight, and
+about 20 % more than one to four.
+``.ci/run`` keeps four job slots a core, because signoff gives each fault a third of the slots
+and the model fault reruns nine model runs; with eight slots the fault would run them two at a
+time. A CI run's wall time follows the machine's speed on the day: the same commit 2905181 took
+69.2 min in one rehearsal and its successor landed in 57.9 min.
+
 The conversion transient
 ------------------------
 
@@ -234,6 +273,42 @@ Other benches
        commit 41c4f67
      - about 13 min
      -
+   * - model, three runs at tt, the Python loop with the DAC's steps and the code looked up
+       (``model/loop.py``), the coarse flash ramp on the bench's phases and the clock generator
+       after the flash, against commit 1c51cac run at the same time, six runs at once
+       (``signoff sim signoff/field_ear.toml model --corner tt`` in both trees)
+     - 164 to 167 s against 224 to 240 s each
+     - 147 to 151 s of ngspice against 198 to 212 s (flash deck 18 to 24 s against 71 to 81 s)
+   * - the loop alone, one 99,328-cycle record (``simulate``), the same outputs bit for bit
+       (``tests/test_loop.py``)
+     - 0.07 to 0.15 s against 0.47 s
+     -
+   * - the clock generator alone for the 54 cycles of the model's coarse flash deck (tt): 12,812
+       accepted time points and 5,720 rejected, against 13,638 and 5,278 for the whole deck
+       with the adder and flash (ngspice ``rusage all``)
+     - 12.5 s against 65.9 s
+     -
+   * - the model's fine flash deck (tt, sample 1, commit 1c51cac) with ``trtol=10``, *not kept*:
+       3 of 56 decisions differ; ``reltol=2e-3``: 18 differ; ``chgtol=1e-13``: 21 differ;
+       ``maxord=3``: 1 differs
+     - 64, 54, 37, 71 s against 70 s
+     -
+   * - the model's fine flash deck without the clock generator, its phases from sources, *not
+       kept*: with the generator's instance ahead of the flash removed, ngspice drew other
+       mismatch values for the flash (27 of 56 decisions differ); at nominal, with the sources
+       timed like the generator's phases at each corner (within 0.1 ns) or replayed from its
+       waveforms, t1, t2 and t6 at tt and t3, t5 and t7 at ff_hot lie one fine step (0.028 LSB)
+       further out than under the generator, with any source resistance from 50 Ohm to 1 kOhm
+     - 20 s against 70 s
+     -
+   * - int1_startup at tt, nominal and two draws, steps of up to 10 ns against 2 ns (commit
+       1c51cac and its successor, ``signoff sim signoff/field_ear.toml int1_startup --corner tt
+       --samples 2 -j 3``): bias_ratio 1.003 both, cm_error_mv 0.660 against 0.794, draws 0.961
+       to 1.016 and 8.15 to 14.26 mV against 0.961 to 1.016 and 7.88 to 14.18 mV. The nominal
+       deck alone at the same time: 41.9 s at 10 ns, 47.7 s at 5 ns, 57.2 s with gear at 5 ns,
+       59.5 s at 2 ns
+     - 41 s against 75 s
+     - 109 s against 197 s
    * - int1_units at tt, commit 05d5de5 (``signoff sim signoff/field_ear.toml int1_units --corner tt``)
      - 8 s
      - about 6 s of ngspice

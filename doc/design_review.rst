@@ -316,7 +316,12 @@ is, what was done, and the run or test that now covers it. Rows marked *open* ar
        to cross (the accuracy of the transitions and of the state readings); each wrong code is
        printed with its distance.
      - ``agree_code_misses`` at every corner; ``tests/test_agree.py`` catches a 0.12 LSB shift
-       of one transition and an X1 weight of 0.85.
+       of one transition and an X1 weight of 0.85. The margin is close to the spread of the
+       comparators' decisions in the loop: at tt comparator 6 decided 1 at Y = 0.5558 FS and 0
+       at 0.5649 FS, so the flash deck's t6 must fall in a window of 0.031 LSB. A finer fine
+       ramp (7 points of 0.0245 LSB) placed it 0.004 LSB outside and counted one miss; the grid
+       of 8 points of 0.0277 LSB stays (failure notes, a finer fine grid). Still open: a
+       flash deck that measures each transition in the loop's context.
    * - M5
      - No test sized the model's noise: it passed with the noise scaled by 8 or 1/8. The
        second integrator's gain took OTA2's offset drift into its impulse.

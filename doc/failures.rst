@@ -353,3 +353,19 @@ the adjacent ramp on the side where the transition must lie, in a further short 
 times, and the transition is taken from all fine points of that comparator together. Note that
 the transitions in the loop, where the step before each decision varies, are known only to this
 context effect, not to the fine step.
+
+A finer fine grid and the code-prediction margin
+------------------------------------------------
+
+To shorten the model's flash decks, the coarse ramp went to 72 cycles on the bench's phases and
+each fine ramp to 7 points of 0.0245 LSB. ``signoff sim signoff/field_ear.toml agree --corner tt``
+then read ``agree_code_misses`` = 1: in cycle 18 of the +0.5 FS run comparator 6 decided 1 at
+Y = 0.55579 FS, 0.0353 LSB below the deck's t6 of 0.56586 FS, beyond the LSB/32 margin. With the
+grid of before (a 48-cycle coarse ramp, 8 fine points of 0.0277 LSB) the same deck places t6 at
+0.56196 FS, and the run reads 0 misses, the worst wrong code 0.0216 LSB beyond, as in CI. Ramping
+the fine points downwards gave the same transitions as upwards on either grid, so the comparator
+shows no hysteresis between adjacent fine points. The loop itself decides t6 within a band: in
+cycle 75 comparator 6 decided 0 at Y = 0.56485 FS. Any t6 from 0.55592 to 0.56472 FS keeps both
+cycles inside the margin, a window of 0.031 LSB, and the deck's estimate is known only to half a
+fine step within it. The grid of before is kept, with the coarse deck on the bench's phases
+(CPU time notes); the margin's closeness is noted at row M4 of the design review.

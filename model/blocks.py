@@ -306,12 +306,20 @@ def impulse_gain(prior, before, after, step):
 
 
 # ADDER WEIGHTS AND FLASH TRANSITIONS
+# A coarse ramp across the whole flash finds each transition to within a cell; a fine ramp
+# around each cell then places it to half a fine step. The clock generator alone makes most of
+# a flash deck's time points (237 of 252 a cycle at tt), so the coarse deck, which only locates,
+# drives the phases from sources as the quantizer testbench does and takes a fifth of the time.
+# Its transitions lie within about a fine step of those under the clock generator (CPU time
+# notes), which the fine ramps' margin and the further fine runs cover. The fine decks and the
+# adder weights keep the clock generator.
 WEIGHT_STEP = 0.2      # V, differential, on one adder input at a time
+WEIGHT_CYCLES = 6      # rest, then one step on each adder input in turn; Y read in cycles 2 to 5
 RAMP_SPAN = 0.93       # FS, each side of zero
 RAMP_CYCLES = 48
-FIRST_RAMP = 6
+RAMP_LEAD = 3          # rest cycles ahead of the coarse ramp
 FINE_POINTS = 8        # a transition
-FINE_SPAN = 1.4        # coarse steps, a fifth of a step of margin each side of the coarse cell
+FINE_SPAN = 1.4        # coarse steps, a fifth of a step (about one fine step) of margin each side
 FINE_LEAD = 3          # rest cycles ahead of the fine ramps
 FINE_PASSES = 3        # the first fine run and up to two more beside a ramp that missed
 LSB = 2 / UNITS        # FS
@@ -326,13 +334,19 @@ def fine_step():
     return FINE_SPAN * coarse_step() / (FINE_POINTS - 1)
 
 
-def flash_inputs(vref):
-    """U, X1 and X2 of every cycle, differential volts: rest, one step on each input in turn,
-    then a ramp of U across every transition."""
+def weight_inputs():
+    """U, X1 and X2 of the cycles that give the adder weights, differential volts: rest, then
+    one step on each input in turn."""
     rest = [(0.0, 0.0, 0.0)] * 3
-    steps = [(WEIGHT_STEP, 0.0, 0.0), (0.0, WEIGHT_STEP, 0.0), (0.0, 0.0, WEIGHT_STEP)]
+    return rest + [(WEIGHT_STEP, 0.0, 0.0), (0.0, WEIGHT_STEP, 0.0), (0.0, 0.0, WEIGHT_STEP)]
+
+
+def flash_inputs(vref):
+    """U, X1 and X2 of every cycle of the coarse deck, differential volts: rest, then a ramp of
+    U across every transition."""
+    rest = [(0.0, 0.0, 0.0)] * RAMP_LEAD
     ramp = [(vref * (-RAMP_SPAN + n * coarse_step()), 0.0, 0.0) for n in range(RAMP_CYCLES)]
-    return rest + steps + ramp
+    return rest + ramp
 
 
 def fine_points(centre):
@@ -340,13 +354,37 @@ def fine_points(centre):
     return [centre + (i - (FINE_POINTS - 1) / 2) * fine_step() for i in range(FINE_POINTS)]
 
 
-def flash_deck(simulator, title, inputs, y_cycles, reads, vcmo):
+# Phases of the coarse deck: the quantizer testbench's, from the bench clock rising at 10 ns
+# (p1e 25 ns after it, p1 3.5 ns later, p2e T/2 + 10 ns, p2 3.5 ns later, lat from p1 falling
+# + 1 ns to p1e rising), each behind 50 Ohm
+BENCH_PHASES = """
+vp1 p1s 0 pulse(0 {vdd} 38n 1n 1n {period/2-26n} {period})
+vp1b p1bs 0 pulse({vdd} 0 38n 1n 1n {period/2-26n} {period})
+vp2e p2es 0 pulse(0 {vdd} {period/2+19.5n} 1n 1n {period/2+4n} {period})
+vp2eb p2ebs 0 pulse({vdd} 0 {period/2+19.5n} 1n 1n {period/2+4n} {period})
+vp2 p2s 0 pulse(0 {vdd} {period/2+23n} 1n 1n {period/2+4n} {period})
+vp2b p2bs 0 pulse({vdd} 0 {period/2+23n} 1n 1n {period/2+4n} {period})
+vlat lats 0 pulse(0 {vdd} {period/2+14n} 1n 1n {period/2+19.5n} {period})
+vlatb latbs 0 pulse({vdd} 0 {period/2+14n} 1n 1n {period/2+19.5n} {period})
+rp1 p1s p1 50
+rp1b p1bs p1b 50
+rp2e p2es p2e 50
+rp2eb p2ebs p2eb 50
+rp2 p2s p2 50
+rp2b p2bs p2b 50
+rlat lats lat 50
+rlatb latbs latb 50
+"""
+
+
+def flash_deck(simulator, title, inputs, y_cycles, reads, vcmo, clock_generator=True):
     """A deck that drives the adder and flash with U, X1 and X2 of every cycle, reads Y in the
-    y_cycles and comparator j's bit for every (j, cycle) of reads."""
+    y_cycles and comparator j's bit for every (j, cycle) of reads. Its phases come from the
+    clock generator, or from the bench's sources where clock_generator is false."""
     period = simulator.period
     lines = [f"* {title}", simulator.includes("quantizer"),
              ".param period={1/fclk}", SUPPLIES,
-             f"vcmo cmosource 0 {vcmo}", "rcmo cmosource cmo 10", clock()]
+             f"vcmo cmosource 0 {vcmo}", "rcmo cmosource cmo 10"]
 
     # Inputs change in p2, 40 ns after the clock falls, for the next cycle
     for position, (name, rest) in enumerate((("u", "vcm"), ("x1", "cmo"), ("x2", "vcm"))):
@@ -365,6 +403,8 @@ def flash_deck(simulator, title, inputs, y_cycles, reads, vcmo):
     lines += [
         "xadder up un x1p x1n x2p x2n yp yn vcm p1 p1b p2 p2b p2e p2eb vdd vss adder",
         "xquantizer yp yn vrefp vrefn lat latb q1 q2 q3 q4 q5 q6 q7 vdd vss quantizer",
+        # after the flash, so that the flash's mismatch draw is the same without the generator
+        clock() if clock_generator else BENCH_PHASES,
     ] + [f"cq{j} q{j} vss 5f" for j in range(1, 8)] + [
         ".options method=gear klu",
         ".save v(yp) v(yn) " + " ".join(f"v(q{j})" for j in range(1, 8)),
@@ -400,22 +440,25 @@ def search(decide, vref):
     of comparator j in cycle c for every (j, c) of reads. Returns both sets of transitions, FS.
     """
     inputs = flash_inputs(vref)
-    ramp = range(FIRST_RAMP, len(inputs))
+    ramp = range(RAMP_LEAD, len(inputs))
     bits = decide("flash", inputs, [(j, cycle) for cycle in ramp for j in range(1, 8)])
     levels = [inputs[cycle][0] / vref for cycle in ramp]
     coarse = [transition(levels, [bits[j, cycle] for cycle in ramp]) for j in range(1, 8)]
 
-    # A comparator decides a little differently after a coarse step than after a fine one, so
-    # a fine ramp can miss its transition; the next run then holds the adjacent ramp on the
-    # side where it must lie, and the transition is taken from every fine point together.
+    # A comparator decides a little differently after a coarse step than after a fine one, and
+    # under the coarse deck's bench phases, so a fine ramp can miss its transition; the next
+    # run then holds the adjacent ramp on the side where it must lie, and the transition is
+    # taken from every fine point together.
     seen = {j: [] for j in range(1, 8)}
     centres = dict(enumerate(coarse, start=1))
+    # The first fine deck begins with the adder weights' cycles.
     for attempt in range(FINE_PASSES):
-        inputs = [(0.0, 0.0, 0.0)] * FINE_LEAD
+        inputs = (weight_inputs() if attempt == 0 else []) + [(0.0, 0.0, 0.0)] * FINE_LEAD
+        first = len(inputs)
         reads = []
         for position, j in enumerate(sorted(centres)):
             inputs += [(vref * level, 0.0, 0.0) for level in fine_points(centres[j])]
-            reads += [(j, FINE_LEAD + position * FINE_POINTS + i) for i in range(FINE_POINTS)]
+            reads += [(j, first + position * FINE_POINTS + i) for i in range(FINE_POINTS)]
         name = "flash_fine" if attempt == 0 else f"flash_fine{attempt + 1}"
         bits = decide(name, inputs, reads)
         for j, cycle in reads:
@@ -444,16 +487,19 @@ def measure_flash(simulator, vref, vcmo):
     figures = {}
 
     def decide(name, inputs, reads):
-        y_cycles = range(2, FIRST_RAMP) if name == "flash" else []
-        deck, names = flash_deck(simulator, f"adder weights and flash transitions, {name}",
-                                 inputs, y_cycles, reads, vcmo)
+        coarse = name == "flash"
+        y_cycles = range(2, WEIGHT_CYCLES) if name == "flash_fine" else []
+        title = ("coarse flash transitions, bench phases" if coarse
+                 else f"adder weights and flash transitions, {name}")
+        deck, names = flash_deck(simulator, title, inputs, y_cycles, reads, vcmo,
+                                 clock_generator=not coarse)
         figures[name] = simulator.run(name, deck, names)
         return {(j, cycle): figures[name][f"q{j}c{cycle}"] > simulator.vdd / 2
                 for j, cycle in reads}
 
     coarse, fine = search(decide, vref)
-    base = figures["flash"]["y2"]
-    weights = [(figures["flash"][f"y{cycle}"] - base) / WEIGHT_STEP for cycle in (3, 4, 5)]
+    base = figures["flash_fine"]["y2"]
+    weights = [(figures["flash_fine"][f"y{cycle}"] - base) / WEIGHT_STEP for cycle in (3, 4, 5)]
     return {
         "attenuation": weights[0],
         "adder_x1": weights[1] / weights[0],

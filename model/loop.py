@@ -1,6 +1,7 @@
 """Behavioural model of the field-ear loop, with each measured error where it enters."""
 
 import math
+from bisect import bisect_left
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -68,6 +69,17 @@ def feedback(chosen, weights):
     return sum(weight if high else -weight for high, weight in zip(chosen, weights))
 
 
+def dac_table(weights, dwa):
+    """feedback and the next pointer for every code k and pointer, worked out once a run,
+    because the loop below meets each of the 56 cases tens of thousands of times."""
+    table = {}
+    for pointer in range(UNITS):
+        for k in range(UNITS + 1):
+            chosen, following = select(k, pointer, dwa)
+            table[k, pointer] = (feedback(chosen, weights), following)
+    return table
+
+
 # LOOP
 @dataclass
 class Run:
@@ -94,27 +106,34 @@ def simulate(inputs, parameters=IDEAL, dwa=True, seed=1, start=(0.0, 0.0), point
     sigma = p.noise_uv * 1e-6 / FULL_SCALE * math.sqrt(OSR)
     noise = np.random.default_rng(seed).normal(0.0, sigma, count) if sigma > 0 else np.zeros(count)
 
-    codes = np.empty(count, dtype=int)
-    x1_record = np.empty(count)
-    x2_record = np.empty(count)
-    y_record = np.empty(count)
+    dac = dac_table(weights, dwa)
+    thresholds = sorted(transitions)
+    int2_leak, int2_gain = float(p.int2_leak), float(p.int2_gain)
+    adder_x1, adder_x2 = float(p.adder_x1), float(p.adder_x2)
+    track_gain, leak = float(p.track_gain), float(p.leak)
+    settled, offset = 1.0 - float(p.residue), float(p.offset)
+
+    x1_record, x2_record, y_record, codes = [], [], [], []
     x1, x2 = float(start[0]), float(start[1])
-    for n in range(count):
-        u = float(inputs[n])
-
+    for u, noise_fs in zip(np.asarray(inputs, dtype=float).tolist(), noise.tolist()):
         # second integrator and adder, in p1
-        x2 = p.int2_leak * x2 + p.int2_gain * x1
-        y = u + p.adder_x1 * x1 + p.adder_x2 * x2
-        k = quantize(y, transitions)
+        x2 = int2_leak * x2 + int2_gain * x1
+        y = u + adder_x1 * x1 + adder_x2 * x2
+        k = bisect_left(thresholds, y)       # quantize(y, transitions), the count below y
 
-        # first integrator, in p2
-        chosen, pointer = select(k, pointer, dwa)
-        sampled = p.track_gain * u + float(noise[n])
-        step = gain * sampled - feedback(chosen, weights)
-        x1_record[n], x2_record[n], y_record[n], codes[n] = x1, x2, y, k
-        x1 = p.leak * x1 + (1.0 - p.residue) * step + p.offset
+        # first integrator, in p2: the DAC's step for the unit pairs that the DWA selects
+        level, pointer = dac[k, pointer]
+        sampled = track_gain * u + noise_fs
+        step = gain * sampled - level
+        x1_record.append(x1)
+        x2_record.append(x2)
+        y_record.append(y)
+        codes.append(k)
+        x1 = leak * x1 + settled * step + offset
 
-    return Run(codes, (2 * codes - UNITS) / UNITS, x1_record, x2_record, y_record)
+    codes = np.array(codes, dtype=int)
+    return Run(codes, (2 * codes - UNITS) / UNITS, np.array(x1_record), np.array(x2_record),
+               np.array(y_record))
 
 
 def replay(inputs, codes, parameters, start, pointer=0, dwa=True):

@@ -3,7 +3,7 @@ import pytest
 
 from model.blocks import (FIRST_MEASURED, LSB, RAMP_CYCLES, RAMP_SPAN, STEP_CYCLE,
                           SimulationError, Simulator, coarse_step, fine_step, fit_units,
-                          impulse_gain, search, transition, unit_patterns)
+                          flash_deck, impulse_gain, search, transition, unit_patterns)
 from model.loop import IDEAL_TRANSITIONS
 
 
@@ -120,6 +120,44 @@ def test_search_fails_where_no_fine_ramp_finds_the_transition():
     moved[2] -= LSB
     with pytest.raises(SimulationError, match="comparator 3 does not turn inside its fine ramps"):
         search(two_context_flash(thresholds, moved, []), VREF)
+
+
+def test_search_reads_the_adder_weights_in_the_first_fine_deck():
+    seen = {}
+
+    def decide(name, inputs, reads):
+        seen[name] = inputs
+        return synthetic_flash(np.array(IDEAL_TRANSITIONS) + 0.004)(name, inputs, reads)
+    search(decide, VREF)
+    step = 0.2
+    assert seen["flash_fine"][:6] == [(0.0, 0.0, 0.0)] * 3 + [(step, 0.0, 0.0), (0.0, step, 0.0),
+                                                             (0.0, 0.0, step)]
+    assert all(level == (0.0, 0.0, 0.0) or level[1:] == (0.0, 0.0) for level in seen["flash"])
+
+
+class DeckWriter:
+    """The parts of a Simulator that flash_deck reads."""
+    period = 1 / 3.072e6
+    vdd = 1.8
+
+    def includes(self, *parents):
+        return ".include header\n.include netlist"
+
+
+def instances(deck):
+    return [line.split()[0] for line in deck.splitlines() if line[:1] in ("x", "X")]
+
+
+def test_flash_deck_keeps_the_flash_draw_with_or_without_the_clock_generator():
+    """ngspice draws each device's mismatch in the order of the instances, so the clock
+    generator comes after the adder and the flash, and the coarse deck without it gives the
+    flash the same draw as the fine decks with it."""
+    inputs = [(0.0, 0.0, 0.0)] * 4
+    with_generator, _ = flash_deck(DeckWriter(), "t", inputs, [], [(1, 2)], 0.85)
+    without, _ = flash_deck(DeckWriter(), "t", inputs, [], [(1, 2)], 0.85, clock_generator=False)
+    assert instances(with_generator) == ["xadder", "xquantizer", "xclk"]
+    assert instances(without) == ["xadder", "xquantizer"]
+    assert "vlat lats 0 pulse" in without and "vck" not in without
 
 
 def test_impulse_gain_leaves_out_the_drift_of_x2():
