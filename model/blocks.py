@@ -309,7 +309,7 @@ def impulse_gain(prior, before, after, step):
 # A coarse ramp across the whole flash finds each transition to within a cell; a fine ramp
 # around each cell then places it to half a fine step. The clock generator alone makes most of
 # a flash deck's time points (237 of 252 a cycle at tt), so the coarse deck, which only locates,
-# drives the phases from sources as the quantizer testbench does and takes a fifth of the time.
+# drives the phases from sources as the quantizer testbench does and takes a quarter of the time.
 # Its transitions lie within about a fine step of those under the clock generator (CPU time
 # notes), which the fine ramps' margin and the further fine runs cover. The fine decks and the
 # adder weights keep the clock generator.
