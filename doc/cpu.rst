@@ -274,11 +274,17 @@ Other benches
      - about 13 min
      -
    * - model, three runs at tt, the Python loop with the DAC's steps and the code looked up
-       (``model/loop.py``), the coarse flash ramp on the bench's phases and the clock generator
-       after the flash, against commit 1c51cac run at the same time, six runs at once
+       (``model/loop.py``), the coarse flash ramp on the quantizer testbench's phases and the
+       clock generator after the flash, against commit 1c51cac run at the same time, six runs at
+       once
        (``signoff sim signoff/field_ear.toml model --corner tt`` in both trees)
      - 164 to 167 s against 224 to 240 s each
      - 147 to 151 s of ngspice against 198 to 212 s (flash deck 18 to 24 s against 71 to 81 s)
+   * - model, two draws at ff_hot, the coarse flash ramp on sources timed by a six-cycle run of
+       the clock generator under the adder and flash, and two more coarse points each side
+       (``signoff sim signoff/field_ear.toml model --corner ff_hot --samples 2 -j 2``)
+     -
+     - 176 to 184 s of ngspice (timing run 9 s, coarse deck 20 to 24 s, fine deck 82 s)
    * - the loop alone, one 99,328-cycle record (``simulate``), the same outputs bit for bit
        (``tests/test_loop.py``)
      - 0.07 to 0.15 s against 0.47 s

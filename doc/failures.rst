@@ -367,5 +367,20 @@ the fine points downwards gave the same transitions as upwards on either grid, s
 shows no hysteresis between adjacent fine points. The loop itself decides t6 within a band: in
 cycle 75 comparator 6 decided 0 at Y = 0.56485 FS. Any t6 from 0.55592 to 0.56472 FS keeps both
 cycles inside the margin, a window of 0.031 LSB, and the deck's estimate is known only to half a
-fine step within it. The grid of before is kept, with the coarse deck on the bench's phases
+fine step within it. The grid of before is kept, with the coarse deck on phases from sources
 (CPU time notes); the margin's closeness is noted at row M4 of the design review.
+
+A comparator beyond the coarse ramp
+-----------------------------------
+
+With the clock generator moved after the flash in the model's flash decks, so that the coarse
+deck without it draws the same flash, ngspice drew new values for every flash. In the CI
+rehearsal of commit 9379c51 the model run of ff_hot draw 1 stopped with "a comparator never
+turns inside the ramp": its comparator 7 turns at 0.934 FS (0.27 LSB above its place; at ff_hot
+the flash's gain is lowest), beyond the coarse ramp's end at 0.93 FS, so ``model_sndr`` and the
+other model rows had no value there, and the planted adder fault could not be told from the
+clean run. The coarse ramp now runs two more points of its grid each side, to 1.01 FS, so the
+transitions inside 0.93 FS keep their coarse and fine points; the same draw then read t7 =
+0.93396 FS and 88.97 dB. The quantizer testbench's fixed phases in the coarse deck were also
+replaced by sources timed from a six-cycle run of the clock generator at the same corner and
+load.

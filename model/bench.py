@@ -117,7 +117,8 @@ def main():
     print("units, leak, residue, x1_offset: dac.sp (first integrator, 22 cycles and a held step)")
     print("track_gain: sample.sp (p1 sample at +0.5 FS); noise_uv: noise.sp (the int1_noise circuit)")
     print("int2_gain: int2.sp (the int2_impulse circuit, less OTA2's step of the cycle before)")
-    print("coarse transitions: flash.sp (the bench's phases); attenuation, adder, t1 to t7: "
+    print("coarse transitions: flash.sp (phases from sources timed by phases.sp, the clock "
+          "generator under the same load); attenuation, adder, t1 to t7: "
           "flash_fine.sp, and flash_fine2.sp and flash_fine3.sp where a fine ramp missed its "
           "transition")
     for name, seconds in simulator.seconds.items():

@@ -309,14 +309,17 @@ def impulse_gain(prior, before, after, step):
 # A coarse ramp across the whole flash finds each transition to within a cell; a fine ramp
 # around each cell then places it to half a fine step. The clock generator alone makes most of
 # a flash deck's time points (237 of 252 a cycle at tt), so the coarse deck, which only locates,
-# drives the phases from sources as the quantizer testbench does and takes a quarter of the time.
-# Its transitions lie within about a fine step of those under the clock generator (CPU time
-# notes), which the fine ramps' margin and the further fine runs cover. The fine decks and the
-# adder weights keep the clock generator.
+# drives the phases from sources timed like the generator's at this corner, read from a short
+# run of the generator under the same load, and takes a quarter of the time. Its transitions lie
+# within about a fine step of those under the generator (CPU time notes), which the fine ramps'
+# margin and the further fine runs cover. The fine decks and the adder weights keep the
+# generator.
 WEIGHT_STEP = 0.2      # V, differential, on one adder input at a time
 WEIGHT_CYCLES = 6      # rest, then one step on each adder input in turn; Y read in cycles 2 to 5
-RAMP_SPAN = 0.93       # FS, each side of zero
+RAMP_SPAN = 0.93       # FS, each side of zero: the coarse grid is 48 points across it
 RAMP_CYCLES = 48
+RAMP_BEYOND = 2        # further points on the same grid each side, to 1.01 FS: at ff_hot one
+                       # drawn comparator 7 turned beyond 0.93 FS
 RAMP_LEAD = 3          # rest cycles ahead of the coarse ramp
 FINE_POINTS = 8        # a transition
 FINE_SPAN = 1.4        # coarse steps, a fifth of a step (about one fine step) of margin each side
@@ -345,7 +348,8 @@ def flash_inputs(vref):
     """U, X1 and X2 of every cycle of the coarse deck, differential volts: rest, then a ramp of
     U across every transition."""
     rest = [(0.0, 0.0, 0.0)] * RAMP_LEAD
-    ramp = [(vref * (-RAMP_SPAN + n * coarse_step()), 0.0, 0.0) for n in range(RAMP_CYCLES)]
+    ramp = [(vref * (-RAMP_SPAN + n * coarse_step()), 0.0, 0.0)
+            for n in range(-RAMP_BEYOND, RAMP_CYCLES + RAMP_BEYOND)]
     return rest + ramp
 
 
@@ -354,33 +358,45 @@ def fine_points(centre):
     return [centre + (i - (FINE_POINTS - 1) / 2) * fine_step() for i in range(FINE_POINTS)]
 
 
-# Phases of the coarse deck: the quantizer testbench's, from the bench clock rising at 10 ns
-# (p1e 25 ns after it, p1 3.5 ns later, p2e T/2 + 10 ns, p2 3.5 ns later, lat from p1 falling
-# + 1 ns to p1e rising), each behind 50 Ohm
-BENCH_PHASES = """
-vp1 p1s 0 pulse(0 {vdd} 38n 1n 1n {period/2-26n} {period})
-vp1b p1bs 0 pulse({vdd} 0 38n 1n 1n {period/2-26n} {period})
-vp2e p2es 0 pulse(0 {vdd} {period/2+19.5n} 1n 1n {period/2+4n} {period})
-vp2eb p2ebs 0 pulse({vdd} 0 {period/2+19.5n} 1n 1n {period/2+4n} {period})
-vp2 p2s 0 pulse(0 {vdd} {period/2+23n} 1n 1n {period/2+4n} {period})
-vp2b p2bs 0 pulse({vdd} 0 {period/2+23n} 1n 1n {period/2+4n} {period})
-vlat lats 0 pulse(0 {vdd} {period/2+14n} 1n 1n {period/2+19.5n} {period})
-vlatb latbs 0 pulse({vdd} 0 {period/2+14n} 1n 1n {period/2+19.5n} {period})
-rp1 p1s p1 50
-rp1b p1bs p1b 50
-rp2e p2es p2e 50
-rp2eb p2ebs p2eb 50
-rp2 p2s p2 50
-rp2b p2bs p2b 50
-rlat lats lat 50
-rlatb latbs latb 50
-"""
+# PHASES OF THE COARSE DECK
+# Edges of each phase pair, read in the fifth cycle as the time at half supply after the bench
+# clock's own; each pair is driven from sources with 0.1 ns edges behind 50 Ohm.
+PHASE_EDGES = {"p1": ("p1_r", "p1_f"), "p2": ("p2_r", "p2_f"), "p2e": ("p2e_r", "p2e_f"),
+               "lat": ("lat_r", "lat_f")}
+PHASE_EDGE_TIME = 0.1e-9
+CLOCK_HALF = 10.5e-9       # the bench clock crosses half supply 0.5 ns into its 1 ns rise
 
 
-def flash_deck(simulator, title, inputs, y_cycles, reads, vcmo, clock_generator=True):
+def timing_lines(vdd):
+    names = ["clk_r"] + [edge for pair in PHASE_EDGES.values() for edge in pair]
+    lines = []
+    for name in names:
+        node, direction = name.rsplit("_", 1)
+        sense = "rise" if direction == "r" else "fall"
+        lines.append(f"meas tran {name} when v({node})={vdd / 2} {sense}=5")
+    return lines, names
+
+
+def timed_phases(timing, period):
+    """Sources that give each phase pair its edges of the clock generator's run, in every cycle."""
+    lines = []
+    for node, (rise, fall) in PHASE_EDGES.items():
+        up = (timing[rise] - timing["clk_r"]) % period
+        width = (timing[fall] - timing[rise]) % period - PHASE_EDGE_TIME
+        start = CLOCK_HALF + up - PHASE_EDGE_TIME / 2
+        shape = f"{start:.5e} {PHASE_EDGE_TIME:.1e} {PHASE_EDGE_TIME:.1e} {width:.5e} {period:.6e}"
+        lines += [f"v{node} {node}s 0 pulse(0 {{vdd}} {shape})",
+                  f"v{node}b {node}bs 0 pulse({{vdd}} 0 {shape})",
+                  f"r{node} {node}s {node} 50", f"r{node}b {node}bs {node}b 50"]
+    return "\n".join(lines)
+
+
+def flash_deck(simulator, title, inputs, y_cycles, reads, vcmo, phases=None, extra=(),
+               saved=()):
     """A deck that drives the adder and flash with U, X1 and X2 of every cycle, reads Y in the
     y_cycles and comparator j's bit for every (j, cycle) of reads. Its phases come from the
-    clock generator, or from the bench's sources where clock_generator is false."""
+    clock generator, or from the given sources; extra control lines follow the run and read
+    the saved nodes."""
     period = simulator.period
     lines = [f"* {title}", simulator.includes("quantizer"),
              ".param period={1/fclk}", SUPPLIES,
@@ -404,12 +420,13 @@ def flash_deck(simulator, title, inputs, y_cycles, reads, vcmo, clock_generator=
         "xadder up un x1p x1n x2p x2n yp yn vcm p1 p1b p2 p2b p2e p2eb vdd vss adder",
         "xquantizer yp yn vrefp vrefn lat latb q1 q2 q3 q4 q5 q6 q7 vdd vss quantizer",
         # after the flash, so that the flash's mismatch draw is the same without the generator
-        clock() if clock_generator else BENCH_PHASES,
+        clock() if phases is None else phases,
     ] + [f"cq{j} q{j} vss 5f" for j in range(1, 8)] + [
         ".options method=gear klu",
-        ".save v(yp) v(yn) " + " ".join(f"v(q{j})" for j in range(1, 8)),
+        ".save v(yp) v(yn) " + " ".join(f"v({node})" for node in
+                                        [f"q{j}" for j in range(1, 8)] + list(saved)),
         f".tran {period / 16:.6e} {10e-9 + (len(inputs) + 0.5) * period:.6e}",
-        ".control", "run", "let y = v(yp) - v(yn)"]
+        ".control", "run", "let y = v(yp) - v(yn)"] + list(extra)
     names = []
     for cycle in y_cycles:
         lines.append(f"meas tran y{cycle} find y at={10e-9 + (cycle + 0.5) * period - 2e-9:.6e}")
@@ -486,13 +503,22 @@ def search(decide, vref):
 def measure_flash(simulator, vref, vcmo):
     figures = {}
 
+    # the clock generator's edges under the adder and flash at rest
+    lines, names = timing_lines(simulator.vdd)
+    deck, _ = flash_deck(simulator, "clock generator's phases under the adder and flash",
+                         [(0.0, 0.0, 0.0)] * 6, [], [], vcmo,
+                         extra=lines + ["print " + " ".join(names)],
+                         saved=["clk"] + list(PHASE_EDGES))
+    timing = simulator.run("phases", deck, names)
+    phases = timed_phases(timing, simulator.period)
+
     def decide(name, inputs, reads):
         coarse = name == "flash"
         y_cycles = range(2, WEIGHT_CYCLES) if name == "flash_fine" else []
-        title = ("coarse flash transitions, bench phases" if coarse
+        title = ("coarse flash transitions, the generator's timing from sources" if coarse
                  else f"adder weights and flash transitions, {name}")
         deck, names = flash_deck(simulator, title, inputs, y_cycles, reads, vcmo,
-                                 clock_generator=not coarse)
+                                 phases=phases if coarse else None)
         figures[name] = simulator.run(name, deck, names)
         return {(j, cycle): figures[name][f"q{j}c{cycle}"] > simulator.vdd / 2
                 for j, cycle in reads}

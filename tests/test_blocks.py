@@ -3,7 +3,8 @@ import pytest
 
 from model.blocks import (FIRST_MEASURED, LSB, RAMP_CYCLES, RAMP_SPAN, STEP_CYCLE,
                           SimulationError, Simulator, coarse_step, fine_step, fit_units,
-                          flash_deck, impulse_gain, search, transition, unit_patterns)
+                          flash_deck, impulse_gain, search, timed_phases, transition,
+                          unit_patterns)
 from model.loop import IDEAL_TRANSITIONS
 
 
@@ -154,10 +155,29 @@ def test_flash_deck_keeps_the_flash_draw_with_or_without_the_clock_generator():
     flash the same draw as the fine decks with it."""
     inputs = [(0.0, 0.0, 0.0)] * 4
     with_generator, _ = flash_deck(DeckWriter(), "t", inputs, [], [(1, 2)], 0.85)
-    without, _ = flash_deck(DeckWriter(), "t", inputs, [], [(1, 2)], 0.85, clock_generator=False)
+    timing = {"clk_r": 1.3126e-6, "p1_r": 1.3433e-6, "p1_f": 1.4799e-6, "p2_r": 1.4928e-6,
+              "p2_f": 1.3330e-6, "p2e_r": 1.4900e-6, "p2e_f": 1.3298e-6, "lat_r": 1.4823e-6,
+              "lat_f": 1.3400e-6}
+    phases = timed_phases(timing, DeckWriter.period)
+    without, _ = flash_deck(DeckWriter(), "t", inputs, [], [(1, 2)], 0.85, phases=phases)
     assert instances(with_generator) == ["xadder", "xquantizer", "xclk"]
     assert instances(without) == ["xadder", "xquantizer"]
     assert "vlat lats 0 pulse" in without and "vck" not in without
+
+
+def test_timed_phases_keep_the_generator_edges():
+    """Each source pair crosses half supply where the generator's phase did, counted from the
+    bench clock's own crossing, also where a phase falls in the next cycle."""
+    period = DeckWriter.period
+    timing = {"clk_r": 1.3126e-6, "p1_r": 1.3433e-6, "p1_f": 1.4799e-6, "p2_r": 1.4928e-6,
+              "p2_f": 1.3330e-6, "p2e_r": 1.4900e-6, "p2e_f": 1.3298e-6, "lat_r": 1.4823e-6,
+              "lat_f": 1.3400e-6}
+    sources = {line.split()[0]: line for line in timed_phases(timing, period).splitlines()}
+    for node, rising, falling in (("p1", 30.7e-9, 167.3e-9), ("p2", 180.2e-9, 20.4e-9 + period)):
+        values = sources[f"v{node}"].split("pulse(")[1].rstrip(")").split()
+        start, edge, width = float(values[2]), float(values[3]), float(values[5])
+        assert abs(start + edge / 2 - (10.5e-9 + rising)) < 1e-11
+        assert abs(start + edge + width + edge / 2 - (10.5e-9 + falling)) < 1e-11
 
 
 def test_impulse_gain_leaves_out_the_drift_of_x2():
