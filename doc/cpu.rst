@@ -80,6 +80,28 @@ drawn first integrator's side by side.
        than the one of ab6da1a (rows below)
      - 69.2 min
      -
+   * - 1c51cac
+     - as 2905181, documents changed: the landing CI run, passed
+     - 57.9 min
+     -
+   * - 9379c51
+     - as 2905181, with the model's Python loop, its coarse flash ramp on the quantizer
+       testbench's phases, and ``int1_startup`` at steps of up to 10 ns: failed, the model run of
+       ff_hot draw 1 found comparator 7 beyond its coarse ramp (failure notes), so the model
+       rows had no value there and the planted adder fault was not told apart
+     - 49.4 min
+     -
+   * - e7b4438
+     - as 9379c51, with the coarse ramp two points further each side and on sources timed from
+       the clock generator: passed, both configurations SIGNOFF PASS; spec check 44.2 min,
+       faults 4.0 min; ngspice CPU of a model run 283 to 293 s (``cpu_*_s`` lines), of agree's
+       modulator 15.7 to 17.0 min and of its block decks 4.7 to 4.9 min
+     - 48.7 min
+     -
+
+The model runs of e7b4438 took 283 to 293 s of ngspice each under CI load, against 147 to 151 s
+for the same decks six at once (rows below): a run's CPU time under CI's four jobs a core grew
+about twofold there, more than the 10 to 20 % that 32 copies of one convert deck showed.
 
 The CI run of 2905181 was made on a slower machine. On it one convert run cut to 20 cycles
 (tt, +0.5 FS, commit 141b42e, ``signoff sim signoff/field_ear.toml convert --corner tt --at

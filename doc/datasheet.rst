@@ -83,8 +83,8 @@ Full scale is 0.9 V peak differential. The largest input that cannot overload th
 Performance
 -----------
 
-Every row of the sign-off configuration, at every corner, from the CI run of commit 2905181
-(``.ci/run`` in a clean clone with an empty HOME, 2026-12-24), which ended SIGNOFF PASS for both
+Every row of the sign-off configuration, at every corner, from the CI run of commit e7b4438
+(``.ci/run`` in a clean clone with an empty HOME, 2026-12-25), which ended SIGNOFF PASS for both
 configurations. Limits are the specification's;
 project rows added by the design review are marked *project*. Stretch rows gate nothing.
 
@@ -122,23 +122,23 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - extracted
    * - model_sndr, -3 dBFS 1 kHz, 3 draws each
      - >= 86
-     - 89.71, 90.05, 89.74
-     - 89.46, 89.45, 89.25
-     - 89.01, 89.04, 88.91
+     - 89.95, 90.08, 90.11
+     - 89.71, 89.41, 89.48
+     - 88.97, 88.78, 89.21
      - dB
      - model
    * - model_sndr_stretch
      - >= 90 (stretch)
-     - 89.71, 90.05, 89.74
-     - 89.46, 89.45, 89.25
-     - 89.01, 89.04, 88.91
+     - 89.95, 90.08, 90.11
+     - 89.71, 89.41, 89.48
+     - 88.97, 88.78, 89.21
      - dB
      - model
    * - model_dwa, mean of 3 draws
      - >= 1
-     - 2.35
-     - 2.51
-     - 2.50
+     - 2.49
+     - 2.71
+     - 2.58
      - dB
      - model
    * - model_transition_resolution, model_noise_seeds (project), every draw
@@ -241,21 +241,21 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - extracted
    * - startup_cm
      - <= 50
-     - 0.79
-     - 3.45
-     - 0.01
+     - 0.66
+     - 3.42
+     - 0.004
      - mV
      - extracted
    * - startup_bias_mismatch (project), 10 draws
      - >= 0.7, <= 1.3
-     - 0.961 to 1.065
+     - 0.961 to 1.066
      -
      -
      -
      - extracted
    * - startup_cm_mismatch (project), 10 draws
      - <= 50
-     - 1.19 to 29.6
+     - 1.25 to 29.4
      -
      -
      - mV
@@ -495,15 +495,17 @@ integration-phase circuit plus kT/C of the p1 sample (``int1_noise``, CI run abo
 The model takes the same circuit's estimate at each corner's own temperature: 9.16 to 9.23 uV at
 tt (27 C), 10.28 to 10.81 uV at ss_cold (-40 C) and 10.71 to 10.82 uV at ff_hot (85 C) over the
 three draws. Each loop figure is the worst of eight noise seeds, and each budget line the mean
-over them. At the worst run (ff_hot, draw 3, ideal quantization alone 95.4 dB) the noise alone
-gives 89.83 dB. Each other error added alone to the noise: unit weights 89.83 dB, leak
-89.79 dB, settling residue 89.83 dB, p1 sample gain 89.72 dB, second integrator gain 89.83 dB,
-adder weights 89.84 dB, and that draw's flash transitions 89.61 dB, still the largest term. All
-together give 89.44 dB on the mean of the seeds and 88.91 dB on the worst (spread 0.94 dB), and
-87.73 dB without DWA. The DWA gains 0.98 to 3.79 dB a draw (means 2.35 to 2.51 dB at the three
+over them. At the worst run (ff_hot, draw 2, ideal quantization alone 95.4 dB) the noise alone
+gives 89.80 dB. Each other error added alone to the noise: unit weights 89.91 dB, leak
+89.90 dB, settling residue 89.80 dB, p1 sample gain 89.68 dB, second integrator gain 89.79 dB,
+adder weights 89.80 dB, and that draw's flash transitions 89.42 dB, still the largest term. All
+together give 89.49 dB on the mean of the seeds and 88.78 dB on the worst (spread 1.23 dB), and
+86.32 dB without DWA. The DWA gains 0.97 to 3.97 dB a draw (means 2.49 to 2.71 dB at the three
 corners), against means of 3.57 to 5.04 dB in the CI run of commit 5fcda3a. The likely cause,
 not tested alone, is the layout's repairs, which cut the systematic spread of the unit weights
-from 598 to 50 ppm (``int1_units``) and so leave less mismatch to shape.
+from 598 to 50 ppm (``int1_units``) and so leave less mismatch to shape. These runs draw other
+flash mismatch values than those of commit 2905181 (89.01 dB at worst), because the clock
+generator now follows the flash in the model's flash decks (failure notes).
 
 DWA logic
 ---------
@@ -543,7 +545,7 @@ The model runs longer than CI allows with ``make fft-long`` and ``make sweep-amp
 parameters that nine model runs (three draws at each corner) measured. Their results, failures
 too, are in ``doc/long_records/fft_long.txt`` and ``doc/long_records/sweep_amplitude.txt``
 (``make fft-long sweep-amplitude`` on commit 41c4f67, whose circuits and model are those of the CI
-run above). Each long record runs one noise seed a draw. With 2^18 points and the tone on bin 85
+run of commit 2905181; its model's flash decks drew the flash's mismatch in the order of before). Each long record runs one noise seed a draw. With 2^18 points and the tone on bin 85
 (996.1 Hz), the SNDR is 89.19 to 90.68 dB over the nine runs, and the DWA gains 0.89 to 3.67 dB.
 Against input level, SNDR rises about 5 dB for every 5 dB of input from -90 to -5 dBFS and
 reaches 0 dB between -95 and -90 dBFS, so the dynamic range is about 93 dB. At 0 dBFS the loop

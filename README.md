@@ -28,8 +28,8 @@ holds it simulates its extraction; the other blocks are schematics with estimate
 
 ## Results
 
-Every figure below is from the CI run of commit 2905181 (`.ci/run` in a clean clone beside
-`../shared` with an empty HOME, 2026-12-24): `signoff/int1.toml` and `signoff/field_ear.toml`
+Every figure below is from the CI run of commit e7b4438 (`.ci/run` in a clean clone beside
+`../shared` with an empty HOME, 2026-12-25): `signoff/int1.toml` and `signoff/field_ear.toml`
 both ended SIGNOFF PASS, every row met and every fault caught, with both locks compared. The view
 says what each bench instantiates: *extracted* where it holds the drawn first integrator, *schematic* where every block
 is a schematic, and *model* for the loop model, whose block runs hold the extracted first
@@ -41,9 +41,9 @@ added by the design review; stretch rows gate nothing.
 |---|---|---|---|---|---|---|
 | convert_tt, dcin = -0.5, 0, +0.5 | <= 1 | 0.2551, 0.2551, 0 |  |  | %FS | extracted |
 | convert, dcin = -0.5, 0, +0.5 | <= 1 | 0.2551, 0.2551, 0 | 0.2551, 0, 0 | 0.2551, 0, 0.2551 | %FS | extracted |
-| model_sndr, worst of 8 noise seeds, 3 draws | >= 86 | 89.71, 90.05, 89.74 | 89.46, 89.45, 89.25 | 89.01, 89.04, 88.91 | dB | model |
-| model_sndr_stretch | >= 90 (stretch) | 89.71, 90.05, 89.74 | 89.46, 89.45, 89.25 | 89.01, 89.04, 88.91 | dB | model |
-| model_dwa, mean of 3 draws | >= 1 | 2.35 | 2.51 | 2.50 | dB | model |
+| model_sndr, worst of 8 noise seeds, 3 draws | >= 86 | 89.95, 90.08, 90.11 | 89.71, 89.41, 89.48 | 88.97, 88.78, 89.21 | dB | model |
+| model_sndr_stretch | >= 90 (stretch) | 89.95, 90.08, 90.11 | 89.71, 89.41, 89.48 | 88.97, 88.78, 89.21 | dB | model |
+| model_dwa, mean of 3 draws | >= 1 | 2.49 | 2.71 | 2.58 | dB | model |
 | model_transition_resolution, model_noise_seeds (project) | <= 0.03, >= 8 | 0.0277, 8 | 0.0277, 8 | 0.0277, 8 | LSB | model |
 | model_agree | <= 10 | 0.647 | 1.789 | 0.562 | % | model, extracted |
 | agree_code_misses, beyond LSB/32 (project) | <= 0 | 0 | 0 | 0 |  | model, extracted |
@@ -54,8 +54,8 @@ added by the design review; stretch rows gate nothing.
 | int1_final (project) | <= 2 | 0.0336 | 0.0127 | 0.262 | % | extracted |
 | int1_sample_memory, uin = -0.5, 0, +0.5 (project) | <= 20 | 0.096, 0.098, 0.089 | 0.056, 0.052, 0.047 | 0.073, 0.044, 0.094 | uV | extracted |
 | int1_units (project) | <= 100 | 49.7 |  |  | ppm | extracted |
-| startup_bias, startup_cm | 0.7 to 1.3, <= 50 | 1.003, 0.79 | 0.926, 3.45 | 1.043, 0.01 | , mV | extracted |
-| startup_bias_mismatch, startup_cm_mismatch, 10 draws | 0.7 to 1.3, <= 50 | 0.961 to 1.065, 1.19 to 29.6 |  |  | , mV | extracted |
+| startup_bias, startup_cm | 0.7 to 1.3, <= 50 | 1.003, 0.66 | 0.926, 3.42 | 1.043, 0.004 | , mV | extracted |
+| startup_bias_mismatch, startup_cm_mismatch, 10 draws | 0.7 to 1.3, <= 50 | 0.961 to 1.066, 1.25 to 29.4 |  |  | , mV | extracted |
 | ota1_gain | >= 40 | 64.50 | 71.96 | 57.15 | dB | schematic |
 | ota1_pm_dm, ota1_pm_cm | >= 60 | 72.3, 125.7 | 73.8, 115.1 | 72.5, 117.6 | deg | schematic |
 | ota1_swing (project), at 1.62 V too | >= 250 | 390.6 | 506.1 | 286.8, 254.8 | mV | schematic |
@@ -78,9 +78,10 @@ integrator covers 75,320 um2 (`int1.area_um2`); with the estimated rest the core
 122,000 um2 (datasheet). `power` counts every current the bench sources deliver, 2.75 uW of it
 the DWA logic as 68 kit cells. `signoff/pending` holds one `tool:` row: the sign-off extraction
 counts each MIM unit's plate area again as metal-3 to metal-4 capacitance (25.0 fF a unit), so
-the extracted settling is 2 to 4 ns pessimistic (`doc/layout.rst`). The CI run took 69.2 min on 8
-cores of a machine on which the same runs took about 1.5 times the CPU time of the earlier ones
-(`doc/cpu.rst`).
+the extracted settling is 2 to 4 ns pessimistic (`doc/layout.rst`). The CI run took 48.7 min on 8
+cores (spec rows 44.2 min, faults 4.0 min); the machines' speed has varied twofold within an hour,
+and commits 2905181 and 1c51cac, whose model ran its coarse flash ramp under the clock generator,
+took 69.2 and 57.9 min (`doc/cpu.rst`).
 
 ## Set-up
 
