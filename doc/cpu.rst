@@ -292,7 +292,8 @@ Other benches
      - 5.8 min
      - 16.6 min
    * - ``make model`` (three draws at tt, ``-j 3``), commit 6948226, alone: the same SNDR and DWA
-       gain in every draw as the CI run of e7b4438 (89.95, 90.08, 90.11 dB; 2.54, 3.97, 0.97 dB)
+       gain in every draw as the CI run of e7b4438 (89.95, 90.08, 90.11 dB; 2.54, 3.97, 0.97 dB),
+       179 to 186 s of ngspice a run
      - 3.3 min
      - 9.5 min
    * - ``make fft-long sweep-amplitude`` (nine model runs at ``-j 8``, then the long records),
