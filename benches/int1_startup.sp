@@ -73,7 +73,7 @@ xdut inp inn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 x1p x1n ibias vcmi v
 .options klu
 * Steps of up to 10 ns: the phases' edges are breakpoints of their sources, and the start-up
 * takes microseconds. Against a 2 ns limit the run takes 30 % less CPU time, bias_ratio moves by
-* 1e-5 and cm_error_mv by 0.13 mV at tt (CPU time notes).
+* 1.4e-4 (1.00314 to 1.00300) and cm_error_mv by 0.13 mV at tt (CPU time notes).
 .tran 2n {tstop} 0 10n
 
 * FIGURES
