@@ -264,9 +264,12 @@ Other findings
 
 - ``int1_settle_fine`` is a stretch row and gates nothing. It misses at both fast crossings
   (168.1 ns and 169.9 ns), as it does on the extracted netlist at every CI corner.
-- The worst 0.1 % settling is 127.5 ns at ff_hot_rc_high, 12.5 ns inside the limit. Fast
-  devices with high capacitors are not a CI corner and no ``at`` reaches them, so this margin
-  is seen only here.
+- Of these four crossings, the slowest 0.1 % settling is 127.5 ns at ff_hot_rc_high. Fast
+  devices with high capacitors are not a CI corner and no ``at`` reaches them.
+- Settling is slowest with slow devices at 1.62 V and 85 C, which neither CI nor these
+  crossings reach. There ``int1_settle`` on the extracted first integrator, counted from p2e
+  rising, fails its 140 ns, while counted from p2 rising, where the DAC step is applied, it
+  meets it (field-ear datasheet, Open items).
 - The output window is smallest at ff_lo_hot (255.8 mV against 250 mV), the same case that
   ``ota1_swing_low_supply`` covers in CI.
 - Four of the twelve ``int1_sample`` runs (all three at ss_hi_cold, and +0.5 FS at

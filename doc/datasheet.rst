@@ -197,7 +197,7 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      -
      - ns
      - routed, sky130hd
-   * - int1_settle, 0.1 %
+   * - int1_settle, 0.1 %, 0.9 V step, from p2e rising
      - <= 140
      - 113.3
      - 123.4
@@ -571,3 +571,9 @@ Open items
   settling figures are 2 to 4 ns pessimistic (``doc/layout.rst``).
 - The stretch rows ``model_sndr_stretch`` and ``int1_settle_fine`` are missed where the table
   shows; they gate nothing.
+- Settling is slowest with slow devices at 1.62 V and 85 C, which neither CI nor the crossings
+  (Crossings of supply, temperature and passives) reach. There ``int1_settle``, counted from p2e
+  rising, fails its 140 ns, while counted from p2 rising, where the DAC step is applied, it meets
+  it: 140.47 ns from p2e rising, which is 136.97 ns from p2 rising 3.5 ns later in the deck
+  (``signoff sim signoff/field_ear.toml int1_settle --corner ss_cold --at temp=85`` on commit
+  7ab3a2b, extracted first integrator, slow corner's passives).

@@ -49,7 +49,7 @@ added by the design review; stretch rows gate nothing.
 | agree_code_misses, beyond LSB/32 (project) | <= 0 | 0 | 0 | 0 |  | model, extracted |
 | spectrum | <= 0.5 | 0.3783 |  |  | dB | synthetic |
 | power, DWA as kit cells | <= 380 | 224.61 |  |  | uW | extracted |
-| int1_settle (also `signoff/int1.toml`) | <= 140 | 113.3 | 123.4 | 113.4 | ns | extracted |
+| int1_settle, from p2e rising (also `signoff/int1.toml`; slow at 1.62 V, 85 C: datasheet, Open items) | <= 140 | 113.3 | 123.4 | 113.4 | ns | extracted |
 | int1_settle_fine | <= 140 (stretch) | 145.3 | 159.4 | 145.4 | ns | extracted |
 | int1_final (project) | <= 2 | 0.0336 | 0.0127 | 0.262 | % | extracted |
 | int1_sample_memory, uin = -0.5, 0, +0.5 (project) | <= 20 | 0.096, 0.098, 0.089 | 0.056, 0.052, 0.047 | 0.073, 0.044, 0.094 | uV | extracted |
