@@ -204,7 +204,7 @@ project rows added by the design review are marked *project*. Stretch rows gate 
      - 113.4
      - ns
      - extracted
-   * - int1_settle_fine, 0.01 %
+   * - int1_settle_fine, 0.01 %, same step and edge
      - <= 140 (stretch)
      - 145.3
      - 159.4
@@ -576,4 +576,6 @@ Open items
   rising, fails its 140 ns, while counted from p2 rising, where the DAC step is applied, it meets
   it: 140.47 ns from p2e rising, which is 136.97 ns from p2 rising 3.5 ns later in the deck
   (``signoff sim signoff/field_ear.toml int1_settle --corner ss_cold --at temp=85`` on commit
-  7ab3a2b, extracted first integrator, slow corner's passives).
+  7ab3a2b, extracted first integrator, slow corner's passives). That deck drives the phases
+  from timed sources, not from the clock generator; the project has no run of this condition
+  with the clock generator driving the core.
